@@ -1,0 +1,44 @@
+# period-latch
+
+CONFIG := signoff/period-latch.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+
+.PHONY: build tt corners mc test signoff clean
+
+build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp
+
+build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+build/sequencer_cells.sp: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	mkdir -p build
+	yosys -q -c scripts/synth_sequencer.tcl
+
+spice/delay_line.sp: scripts/gen_delay_line.tcl
+	tclsh scripts/gen_delay_line.tcl > $@
+
+# whole circuit at typical, then at the slow and fast corners
+tt: build
+	signoff sim $(CONFIG) top --corner typ
+
+corners: build
+	signoff sim $(CONFIG) top --corner slow --out build/signoff/corners-slow
+	signoff sim $(CONFIG) top --corner fast --out build/signoff/corners-fast
+
+# delay line with fixed-seed mismatch at every corner
+mc: build
+	signoff sim $(CONFIG) line --corner typ
+	signoff sim $(CONFIG) line --corner slow --out build/signoff/mc-slow
+	signoff sim $(CONFIG) line --corner fast --out build/signoff/mc-fast
+
+test:
+	tclsh tests/all.tcl
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+Whole macro in power-down, sequencer as its synthesised gates
+
+.include $ROOT/benches/sequencer_gates_top.inc
+.include $ROOT/spice/delay_line.sp
+.include $ROOT/spice/tia.sp
+.include $ROOT/spice/period_latch.sp
+
+* supplies, 0.5 ohm in each rail; the macro's VDD and VDRV currents are what is measured
+Vdd vdd_source 0 {vdd}
+Rvdd vdd_source VDD 0.5
+Vss vss_source 0 0
+Rvss vss_source VSS 0.5
+Vdrv vdrv_source 0 {0.76*vdrv_tol}
+Rvdrv vdrv_source VDRV 0.5
+
+* the reference current stays on from its own rail and returns through VSS
+Vref_rail ref_rail 0 {vdd}
+Iref ref_rail IREF {10u*iref_tol}
+Rref_shunt ref_rail IREF 10Meg
+
+* crystal with pads and board wiring (1 pF each, estimates)
+Lm XI m1 25.3m
+Cm m1 m2 10f
+Rm m2 XO 100
+C0 XI XO 5p
+Cpad_xi XI 0 1p
+Cboard_xi XI 0 1p
+Cpad_xo XO 0 1p
+Cboard_xo XO 0 1p
+
+* PD high, START low
+Vpd pd_source 0 {vdd}
+Rpd pd_source PD 1k
+Vstart start_source 0 0
+Rstart start_source START 1k
+
+Xdut VDD VSS VDRV IREF START PD XI XO CLK_OUT READY period_latch
+Cload_clk_out CLK_OUT 0 50f
+Cload_ready READY 0 10f
+
+.ic v(XI)=0 v(XO)={vdd} v(m1)=0 v(m2)={vdd}
+.options method=trap
+.tran 1n 2u 0 10n uic
+* settled leakage, averaged over the last microsecond
+.meas tran idd avg i(Vdd) from=1u to=2u
+.meas tran idrv avg i(Vdrv) from=1u to=2u
+.control
+set num_threads=1
+run
+let ipd_ua = -(idd+idrv)*1e6
+print ipd_ua
+rusage totiter traniter tranpoints trancuriters
+.endc
+.end

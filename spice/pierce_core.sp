@@ -1,0 +1,94 @@
+* pierce_core: starved Pierce amplifier with start and run bias, switched loads
+.subckt pierce_core VDD VSS EN LOADS HOLD VBN VBP XI XO
+
+* control inverters
+XMNE enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPE enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* HOLD falling edge, delayed about 100 ns (rst) and about 0.8 us (det reset).
+* The drivers let go with XI and XO at 0 and VDRV, far from the bias point
+XRH1 HOLD h1 VSS rhigh w=0.5e-6 l=92.6e-6 m=1
+XCH1 h1 VSS cap_cmim w=18.26u l=18.26u m=1
+XMN5 h1b h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP5 h1b h1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN6 rst h1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP6 rst h1b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRH2 rst h2a VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRH3 h2a h2b VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRH4 h2b h2c VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRH5 h2c h2 VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XCH2 h2 VSS cap_cmim w=25.8u l=25.8u m=1
+XMN7 detrstb h2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP7 detrstb h2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* restore pulse, NOR(HOLD, h1b): high for the 100 ns after HOLD falls
+XMN8 restore HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN9 restore h1b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP8 nr1 HOLD VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.23p ps=3.08u pd=1.58u
+XMP9 restore h1b nr1 VDD sg13_lv_pmos w=1.2u l=0.13u as=0.23p ad=0.408p ps=1.58u pd=3.08u
+XMN10 restoreb restore VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP10 restoreb restore VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* amplifier, wide for gm/Id near 23 at the run current
+XMN1 XO XI src VSS sg13_lv_nmos w=80u l=0.5u ng=16 as=14.6p ad=13.6p ps=98.24u pd=88.16u
+* footer, so that the drivers never see the amplifier while EN is low (about 15 ohm)
+XMNF src EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.48p ad=6.8p ps=48.84u pd=44.08u
+
+* run starving device, 8 units of the bias contract
+XMPR XO VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=6.8p ad=5.44p ps=39.4u pd=35.44u
+* start group, 16 more units, switched at its drain to keep the switch out of the
+* mirror's source and its Vgs exact
+XMPS ps VBP VDD VDD sg13_lv_pmos w=64u l=1u ng=8 as=12.24p ad=10.88p ps=76.06u pd=70.72u
+XMPW XO trip ps VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=4.08p ad=2.72p ps=21.36u pd=17.36u
+
+* dc bias, 1 MOhm of rhigh from XO to XI; the switch opens it while EN is low, because
+* in power-down XO is clamped to VDD and XI to VSS
+XRF1 XO rf1 VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRF2 rf1 rf2 VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRF3 rf2 rf3 VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XRF4 rf3 rf4 VSS rhigh w=0.5e-6 l=84.6e-6 m=1
+XMTN rf4 EN XI VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP rf4 enb XI VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bias restore, XI shorted to XO through about 2 kOhm during the restore pulse, so the
+* amplifier finds its trip point in tens of ns instead of R_F C1 (about 20 us)
+XMRN XO restore rsx VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP XO restoreb rsx VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRRS rsx XI VSS rhigh w=1e-6 l=1.2e-6 m=1
+
+* load capacitors, 20 pF each
+XC1 XI c1b cap_cmim w=57.74u l=57.74u m=4
+XC2 XO c2b cap_cmim w=57.74u l=57.74u m=4
+XMC1 c1b LOADS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.48p ad=6.8p ps=48.84u pd=44.08u
+XMC2 c2b LOADS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.48p ad=6.8p ps=48.84u pd=44.08u
+
+* peak detector: XI is AC-coupled onto a copy of the VBN diode, whose mean current
+* grows with the swing and is compared with a fraction of a VBP unit on det
+XCC XI dg cap_cmim w=26u l=26u m=1
+XRD dg VBN VSS rhigh w=0.5e-6 l=31e-6 m=1
+XMD det dg VSS VSS sg13_lv_nmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPD det VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCD det VSS cap_cmim w=36.5u l=36.5u m=1
+
+* reset and latch; the reset PMOS must beat the latch NMOS
+XMRS det detrstb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNL det trip VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNT trip det VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPT trip det VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimates
+CWXI XI VSS 20f
+CWXO XO VSS 20f
+CWSRC src VSS 10f
+CWPS ps VSS 10f
+CWC1 c1b VSS 10f
+CWC2 c2b VSS 10f
+CWDG dg VSS 2f
+CWDET det VSS 5f
+CWTR trip VSS 5f
+CWEN enb VSS 2f
+CWH1 h1b VSS 2f
+CWRS rst VSS 2f
+CWDR detrstb VSS 2f
+CWRE restore VSS 2f
+.ends pierce_core
