@@ -57,11 +57,13 @@ Cload_drv DRV_EN VSS 10f
 Cload_step STEP VSS 10f
 Cload_clamp CLAMP VSS 10f
 
-.options method=trap
+.options method=gear maxord=2
 .control
 set num_threads=1
+
 save v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF)
 tran 100p 2.3u 0 1n uic
+rusage totiter tranpoints traniter trantime
 wrdata line.dat v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR)
 .endc
 .end

@@ -5,8 +5,8 @@ Pierce core with the crystal: negative resistance at run bias, envelope growth, 
 .param fser={1/(6.283185307*sqrt(lmot*cmot))}
 .param tser={1/fser}
 .param zmot={sqrt(lmot/cmot)}
-* steady state expected at typ, in A; the runs start at fixed shares of it
-.param imss=530u
+* steady state aimed at, in A; the runs start at fixed shares of it
+.param imss=200u
 * HOLD and the drivers fall at trel in the driven copy
 .param trel=0.5u
 
@@ -98,8 +98,8 @@ vclamp clamps 0 0
 rclamp clamps clamp 1k
 xdrv vddd vssd vdrv dren clk step clamp xid xod injection_driver
 
-* run bias: the detector latch starts tripped
-.nodeset v(xr03.xdut.det)=0 v(xr06.xdut.det)=0 v(xr10.xdut.det)=0 v(xr15.xdut.det)=0
+* run bias: the start detector begins tripped (det high)
+.nodeset v(xr03.xdut.det)={vsup} v(xr06.xdut.det)={vsup} v(xr10.xdut.det)={vsup} v(xr15.xdut.det)={vsup}
 
 .options method=trap
 .save v(xi03) v(xo03) i(vk03) i(vk06) i(vk10) i(vk15) i(vkd) v(xd.xdut.trip) v(vddd)
@@ -116,23 +116,24 @@ let zcore = 1/(1/zpins - 1/100)
 let rneg_ratio = -real(zcore)/100
 echo "rneg_ratio = $&rneg_ratio"
 
-tran 200p 2.5u 0 200p
+tran 200p 2.6u 0 200p
 
-* Envelope growth over one-cycle windows at 0.8 and 2.3 us, R_neg = Rm + 2 Lm ln(growth)/time.
+* Envelope growth over one-cycle windows at 1.2 and 2.5 us, R_neg = Rm + 2 Lm ln(growth)/time.
+* The first window waits for the amplitude loop filter (0.5 us) to follow the set swing.
 * Every figure is computed here, because a param .meas evaluated a second time in batch
 * mode reports failed
-meas tran p03a max i(vk03) from=0.8u to=0.89994u
-meas tran p03b max i(vk03) from=2.3u to=2.39994u
-meas tran p06a max i(vk06) from=0.8u to=0.89994u
-meas tran p06b max i(vk06) from=2.3u to=2.39994u
-meas tran p10a max i(vk10) from=0.8u to=0.89994u
-meas tran p10b max i(vk10) from=2.3u to=2.39994u
-meas tran p15a max i(vk15) from=0.8u to=0.89994u
-meas tran p15b max i(vk15) from=2.3u to=2.39994u
-let rneg_0p3 = 100 + 2*0.0253*ln(p03b/p03a)/1.5e-6
-let rneg_0p6 = 100 + 2*0.0253*ln(p06b/p06a)/1.5e-6
-let rneg_1p0 = 100 + 2*0.0253*ln(p10b/p10a)/1.5e-6
-let rneg_1p5 = 100 + 2*0.0253*ln(p15b/p15a)/1.5e-6
+meas tran p03a max i(vk03) from=1.2u to=1.29994u
+meas tran p03b max i(vk03) from=2.5u to=2.59994u
+meas tran p06a max i(vk06) from=1.2u to=1.29994u
+meas tran p06b max i(vk06) from=2.5u to=2.59994u
+meas tran p10a max i(vk10) from=1.2u to=1.29994u
+meas tran p10b max i(vk10) from=2.5u to=2.59994u
+meas tran p15a max i(vk15) from=1.2u to=1.29994u
+meas tran p15b max i(vk15) from=2.5u to=2.59994u
+let rneg_0p3 = 100 + 2*0.0253*ln(p03b/p03a)/1.3e-6
+let rneg_0p6 = 100 + 2*0.0253*ln(p06b/p06a)/1.3e-6
+let rneg_1p0 = 100 + 2*0.0253*ln(p10b/p10a)/1.3e-6
+let rneg_1p5 = 100 + 2*0.0253*ln(p15b/p15a)/1.3e-6
 let im_0p3_ua = 1e6*sqrt(p03a*p03b)
 let im_0p6_ua = 1e6*sqrt(p06a*p06b)
 let im_1p0_ua = 1e6*sqrt(p10a*p10b)

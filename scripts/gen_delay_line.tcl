@@ -3,7 +3,7 @@
 
 set stages {
     {20 delay_cell "ms=1 cside=6.2u" 0}
-    {24 delay_cell "ms=6 cside=4.0u" 1}
+    {24 delay_cell "ms=6 rp=2.5 cside=4.3u" 1}
     {28 fine_cell "ms=24 wi=1u" 2}
 }
 set taps 72

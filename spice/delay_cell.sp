@@ -1,5 +1,5 @@
 * delay_cell: current-starved buffer, two starved inverters each restored by a plain inverter
-.subckt delay_cell VDD VSS VBN VBP A Y ms=1 wi=0.3u wf=0.3u cside=6.2u
+.subckt delay_cell VDD VSS VBN VBP A Y ms=1 wi=0.3u wf=0.3u rp=2 cside=6.2u
 
 * shared starving pair; one N and one P for both halves, so that rising and
 * falling edges through the cell see the same two devices. They are the mirror's
@@ -12,13 +12,13 @@ XMSP vgp VBP VDD VDD sg13_lv_pmos w=4u l=1u m={ms} as=1.36p ad=1.36p ps=8.68u pd
 XMN1 ramp1 A vgn VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
 XMP1 ramp1 A vgp VDD sg13_lv_pmos w={2*wi} l=0.13u as={wi*0.68u} ad={wi*0.68u} ps={4*wi+0.68u} pd={4*wi+0.68u}
 XMN2 inner ramp1 VSS VSS sg13_lv_nmos w={wf} l=0.13u as={wf*0.34u} ad={wf*0.34u} ps={2*wf+0.68u} pd={2*wf+0.68u}
-XMP2 inner ramp1 VDD VDD sg13_lv_pmos w={2*wf} l=0.13u as={wf*0.68u} ad={wf*0.68u} ps={4*wf+0.68u} pd={4*wf+0.68u}
+XMP2 inner ramp1 VDD VDD sg13_lv_pmos w={rp*wf} l=0.13u as={rp*wf*0.34u} ad={rp*wf*0.34u} ps={2*rp*wf+0.68u} pd={2*rp*wf+0.68u}
 
 * second half
 XMN3 ramp2 inner vgn VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
 XMP3 ramp2 inner vgp VDD sg13_lv_pmos w={2*wi} l=0.13u as={wi*0.68u} ad={wi*0.68u} ps={4*wi+0.68u} pd={4*wi+0.68u}
 XMN4 Y ramp2 VSS VSS sg13_lv_nmos w={wf} l=0.13u as={wf*0.34u} ad={wf*0.34u} ps={2*wf+0.68u} pd={2*wf+0.68u}
-XMP4 Y ramp2 VDD VDD sg13_lv_pmos w={2*wf} l=0.13u as={wf*0.68u} ad={wf*0.68u} ps={4*wf+0.68u} pd={4*wf+0.68u}
+XMP4 Y ramp2 VDD VDD sg13_lv_pmos w={rp*wf} l=0.13u as={rp*wf*0.34u} ad={rp*wf*0.34u} ps={2*rp*wf+0.68u} pd={2*rp*wf+0.68u}
 
 * the inner node carries the gate load of one flop input, as the tap does
 XMND dummy inner VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
