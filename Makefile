@@ -1,6 +1,7 @@
 # period-latch
 
 CONFIG := signoff/period-latch.toml
+LONG := benches/long-runs.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -22,17 +23,17 @@ spice/delay_line.sp: scripts/gen_delay_line.tcl
 
 # whole circuit at typical, then at the slow and fast corners
 tt: build
-	signoff sim $(CONFIG) top --corner typ
+	signoff sim $(LONG) top --corner typ
 
 corners: build
-	signoff sim $(CONFIG) top --corner slow --out build/signoff/corners-slow
-	signoff sim $(CONFIG) top --corner fast --out build/signoff/corners-fast
+	signoff sim $(LONG) top --corner slow --out build/signoff/corners-slow
+	signoff sim $(LONG) top --corner fast --out build/signoff/corners-fast
 
 # delay line with fixed-seed mismatch at every corner
 mc: build
-	signoff sim $(CONFIG) line --corner typ
-	signoff sim $(CONFIG) line --corner slow --out build/signoff/mc-slow
-	signoff sim $(CONFIG) line --corner fast --out build/signoff/mc-fast
+	signoff sim $(LONG) line --corner typ
+	signoff sim $(LONG) line --corner slow --out build/signoff/mc-slow
+	signoff sim $(LONG) line --corner fast --out build/signoff/mc-fast
 
 test:
 	tclsh tests/all.tcl

@@ -40,15 +40,17 @@ Cload_ready READY 0 10f
 
 .ic v(XI)=0 v(XO)={vdd} v(m1)=0 v(m2)={vdd}
 .options method=trap
-.tran 1n 2u 0 10n uic
-* settled leakage, averaged over the last microsecond
-.meas tran idd avg i(Vdd) from=1u to=2u
-.meas tran idrv avg i(Vdrv) from=1u to=2u
 .control
 set num_threads=1
-run
-let ipd_ua = -(idd+idrv)*1e6
-print ipd_ua
-rusage totiter traniter tranpoints trancuriters
+tran 1n 2u 0 10n uic
+* settled leakage, averaged over the last microsecond
+meas tran idd avg i(Vdd) from=1u to=2u
+meas tran idrv avg i(Vdrv) from=1u to=2u
+let ipd_ua = -(idd + idrv) * 1e6
+let ivdd_ua = -idd * 1e6
+let ivdrv_ua = -idrv * 1e6
+echo "ipd_ua = $&ipd_ua"
+echo "ivdd_ua = $&ivdd_ua"
+echo "ivdrv_ua = $&ivdrv_ua"
 .endc
 .end

@@ -45,7 +45,6 @@ Cload_ready READY 0 10f
 .options method=trap
 .control
 set num_threads=1
-set xtrtol=7
 save i(Vim) v(XI) v(XO) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring)
 tran 100p 11.8u 0 200p uic
 rusage totiter tranpoints traniter trantime
