@@ -30,7 +30,7 @@ Vpd pd_source 0 PWL(0 {vdd} 30n {vdd} 31n 0)
 Rpd pd_source PD 1k
 
 Xbias VDD VSS BIAS_EN IREF VBN0 VBN1 VBN2 VBN3 VBP0 VBP1 VBP2 VBP3 bias_mirror
-Xline VDD VSS CLK_REF RING GATE FALL HALF VBN0 VBN1 VBN2 VBP0 VBP1 VBP2 SAMPLE0 SAMPLE1 SAMPLE2 SEL0
+Xline VDD VSS LINE_EN CLK_REF RING GATE FALL HALF VBN0 VBN1 VBN2 VBP0 VBP1 VBP2 SAMPLE0 SAMPLE1 SAMPLE2 SEL0
 + SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18
 + SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 SEL32 SEL33 SEL34
 + SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47 SEL48 SEL49 SEL50
@@ -60,6 +60,7 @@ Cload_clamp CLAMP VSS 10f
 .options method=gear maxord=2
 .control
 set num_threads=1
+set wr_vecnames
 
 save v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF)
 tran 100p 2.3u 0 1n uic

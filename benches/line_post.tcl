@@ -13,7 +13,8 @@ set starts [measure::crossings $times $ring $level rising]
 if {[llength $starts] == 0} {
     error "RING never rose"
 }
-set ring_start [lindex $starts 0]
+# the last rise, since RING may glitch while the supplies start
+set ring_start [lindex $starts end]
 
 # CLK_INJ period over the first ten loops after the second
 lassign [measure::signal $data 1] times clock

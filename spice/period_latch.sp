@@ -3,7 +3,7 @@
 
 Xbias VDD VSS bias_en IREF vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 Xtia VDD VSS tia_en tia_hold tia_run vbn0 vbp0 XI clk_ref tia
-Xline VDD VSS clk_ref ring gate fall half vbn0 vbn1 vbn2 vbp0 vbp1 vbp2 sample0 sample1 sample2 sel0
+Xline VDD VSS line_en clk_ref ring gate fall half vbn0 vbn1 vbn2 vbp0 vbp1 vbp2 sample0 sample1 sample2 sel0
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18
 + sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34
 + sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50

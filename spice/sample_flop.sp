@@ -1,5 +1,5 @@
 * sample_flop: true single-phase clock flop on a delay-line tap, inverted output
-.subckt sample_flop VDD VSS D CK QN
+.subckt sample_flop VDD VSS D CK RST QN
 
 * precharged input stage, transparent while CK is low
 XM1 n1 D VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -16,6 +16,10 @@ XM6 n2 CK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 XM7 QN y VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM8 QN CK n3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM9 n3 y VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* reset, so that QN does not drift to mid-rail and load the sequencer's inputs
+* while the line is off
+XM10 QN RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire estimates
 Cwq QN VSS 2f
