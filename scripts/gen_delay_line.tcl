@@ -210,7 +210,7 @@ XMP1 inner A vgp VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMN2 Y inner vgn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 Y inner vgp VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XT VDD VSS inner extra EN ENB dl_tgate
-XC extra VSS cap_cmim w=2.2u l=2.2u
+XC extra VSS cap_cmim w=4.6u l=4.6u
 Cwi inner VSS 2f
 Cwy Y VSS 2f
 .ends dl_half}
