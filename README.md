@@ -21,7 +21,20 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet) with estimated wire loads, run with `signoff sim` or `signoff run` on 2026-12-20. The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`.
+
+| Figure | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| TIA rms edge jitter, estimated from .noise (ps) | at most 90 | 75.1 | 81.3 | 78.7 | tia_noise |
+| TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop |
+| Pierce small-signal R_neg over Rm | at least 3 | 4.04 | 4.13 | 4.06 | pierce |
+| Power-down current (uA) | at most 2 at fast | | | 16.3 (unmet) | pd |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +1880 | not run | not run | line |
+| Motional current after 100 driven cycles, driver alone (uA) | | 181 | 170 | 188 | driver |
+| Bare crystal frequency error at the benches' step (ppm) | within 20 | -13.2 | -13.2 | -13.2 | xtal |
+| Delay elements, stage 1 / 2 / 3 | | 8.14 ns / 851 ps / 86 ps | | | chain |
+
+The line figure comes from one run at typical before the last two changes to the delay line (the half element was resized and the flops got a reset); the whole-circuit bench has not completed a run yet, because one run takes hours of CPU (see below). The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
 
 ## Getting started
 
@@ -48,4 +61,20 @@ make test    # Tcl measurement tests, ending with 'N passed, N failed'
 
 ## CPU time of the benches
 
-CPU_TABLE
+One thread, schematic, on this machine with other runs beside it.
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| tia_loop | .op and .ac | about 1 s |
+| tia_noise | .op, .ac and .noise | 4 to 7 s |
+| tia_step | 1.1 us | 69 s |
+| xtal | bare crystal | about 1 s |
+| pierce | .ac and short transients | 170 to 180 s |
+| driver | 10 us | 130 to 145 s |
+| chain | 560 ns | about 30 s |
+| seq_smoke | 12 us, logic only | about 300 s |
+| pd | 2 us, whole macro with the sequencer's gates | about 440 s |
+| line | 2.3 us, line with d_cosim | 43 min (99,102 iterations, 22,373 time points) |
+| top | 11.8 us at a 200 ps step | not completed; several hours by extrapolation from line |
+
+The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
