@@ -112,7 +112,9 @@ this project, or says plainly that none does yet.
      - A half element switched in when the code sum is even, so the loop sits at
        the mean position plus half an element and the error stays within half an
        element.
-     - ``line`` and ``top`` through ``inj_error_ppm``; one residue per run.
+     - ``half_step`` measures the half element against a fine element (0.48 at
+       typical and fast, 2026-12-20); ``line`` and ``top`` through
+       ``inj_error_ppm``, one residue per run.
    * - S3
      - The mismatch row runs the line without the TIA, crystal and driver.
      - major
