@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc test signoff clean
+.PHONY: build tt corners mc logic test signoff clean
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp
 
@@ -34,6 +34,10 @@ mc: build
 	signoff sim $(LONG) line --corner typ
 	signoff sim $(LONG) line --corner slow --out build/signoff/mc-slow
 	signoff sim $(LONG) line --corner fast --out build/signoff/mc-fast
+
+# sequencer's self-checking bench and reset test in Icarus
+logic:
+	tclsh scripts/logic_bench.tcl
 
 test:
 	tclsh tests/all.tcl
