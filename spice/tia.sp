@@ -16,10 +16,10 @@ XMT0_PA n0 fill VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMT0_PB n0 rel_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT0_NA n0 fill t0n VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT0_NB t0n rel_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD1 VDD VSS VBN VBP n0 n1 delay_cell
-XD2 VDD VSS VBN VBP n1 n2 delay_cell
-XD3 VDD VSS VBN VBP n2 n3 delay_cell
-XD4 VDD VSS VBN VBP n3 n4 delay_cell
+XD1 VDD VSS VBN VBP n0 n1 delay_cell cside=9u
+XD2 VDD VSS VBN VBP n1 n2 delay_cell cside=9u
+XD3 VDD VSS VBN VBP n2 n3 delay_cell cside=9u
+XD4 VDD VSS VBN VBP n3 n4 delay_cell cside=9u
 
 * chain full: NAND of the four outputs
 XMF_P1 nfull n1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -48,6 +48,6 @@ set num_threads=1
 save i(Vim) v(XI) v(XO) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring)
 tran 100p 2.5u 0 200p uic
 rusage totiter tranpoints traniter trantime
-wrdata top_short.dat i(Vim) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring)
+wrdata calibration.dat i(Vim) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring)
 .endc
 .end
