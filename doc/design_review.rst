@@ -21,8 +21,10 @@ this project, or says plainly that none does yet.
      - critical
      - XO clamped to VDD in power-down and pulled to VSS at START while the held
        TIA lifts XI to V_M.
-     - ``top`` prints ``ringing_ua`` (cycles 1 to 3); ``tia_noise`` takes the
-       ringing current from the step of its corner.
+     - ``calibration`` (whole circuit, START into the first injection cycles)
+       holds ``ringing_ua`` (cycles 1 to 3) to at least 0.9 uA at every corner;
+       ``top`` prints it too; ``tia_noise`` takes the ringing current from the step
+       of its corner.
    * - R2
      - Inverting ring runs at the mean of rising and falling loop delays while
        the latch times one polarity.
@@ -58,13 +60,15 @@ this project, or says plainly that none does yet.
      - critical
      - Core and gain stage held and released together, high-pass at 4 MHz or
        above.
-     - ``top`` prints ``clk_ref_error_ps`` (CLK_REF period over edges 3 to 8
-       against the crystal's zero-crossing period) and ``enable_cycles``.
+     - ``calibration`` holds ``clk_ref_error_ps`` (CLK_REF period over edges 3
+       to 8 against the crystal's zero-crossing period) to 20 ps and
+       ``enable_cycles`` to 16 at every corner; ``top`` prints both.
    * - R7
      - TIA input impedance pulls the ringing by up to 485 ppm.
      - major
      - R_F of 20 kOhm, core gain at least 20.
-     - ``top`` prints ``ringing_ppm``; ``tia_noise`` prints ``ringing_pull_ppm``.
+     - ``calibration`` holds ``ringing_ppm`` to 200 ppm at every corner;
+       ``tia_noise`` prints ``ringing_pull_ppm``.
    * - R8
      - START into leftover ringing in antiphase gives no CLK_REF edges.
      - critical
@@ -87,13 +91,14 @@ this project, or says plainly that none does yet.
      - Two coarse cells give too short a TIA hold.
      - minor
      - Four coarse cells.
-     - ``tia_step`` prints ``hold_ns``; ``top`` prints ``first_clk_ref_ns``.
+     - ``tia_step`` prints ``hold_ns`` (51 ns at typical, 2026-12-20).
    * - R12
      - Turning the TIA off at Close moves VDD between latch and ring.
      - major
      - TIA held and biased until READY, 0.5 Ohm in each rail of every bench.
-     - ``top`` at every corner through ``inj_error_ppm``; the separate CLK_INJ
-       period over cycles 13 to 23 is not printed yet.
+     - ``calibration`` through ``inj_error_ppm`` over the first injection
+       cycles at every corner; the separate CLK_INJ period over cycles 13 to 23
+       is not printed yet.
    * - R13
      - A lumped rsil hides the distributed lag of R_F.
      - major
@@ -104,7 +109,7 @@ this project, or says plainly that none does yet.
      - critical
      - ``pierce_core`` has a HOLD input that keeps the detector reset and the
        start bias on while the drivers are on.
-     - ``pierce`` run from the driven state.
+     - ``pierce`` run from the driven state (``start_held``).
    * - S2
      - The mean of two truncated stage-3 codes leaves up to one fine element of
        error.
@@ -134,4 +139,5 @@ this project, or says plainly that none does yet.
      - START treated as a level, so a short pulse hangs the macro.
      - major
      - START latched asynchronously in the sequencer and cleared only by PD.
-     - ``top`` runs with a 20 ns START pulse.
+     - ``calibration`` and ``top`` run with a 20 ns START pulse; the logic
+       bench checks START pulses and START inside PD.

@@ -22,6 +22,10 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default.
 
+## TIA hold
+
+**The hold ended before the TIA had settled.** Once the bias mirror drove the starving devices fully on in power-down, the TIA's four-cell hold timer ran fast while the bias came up, and the hold lasted 19 ns instead of about 30. In the calibration run at typical (2026-12-20, before the fix) the CLK_REF periods over edges 3 to 8 were up to 0.6 ns short of the crystal's zero-crossing period while the gain stage's baseline settled. The timer cells now carry larger timing capacitors (cside 9u), and the hold is 51 ns in tia_step at typical.
+
 ## Simulation cost
 
 The whole-circuit bench does not fit CI. The delay-line bench spent 805 s of CPU on its first 1.19 us (36,338 Newton iterations, 18.5 ms each, 29% of the time points rejected), because every iteration evaluates about 2,700 PSP transistors and the d_cosim sequencer. The whole-circuit bench needs 11.8 us at a 200 ps maximum step, so one run takes hours on one thread. Both benches moved to `benches/long-runs.toml` (`make tt`, `make corners`, `make mc`), and their rows stand in signoff/pending.
