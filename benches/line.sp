@@ -57,7 +57,7 @@ Cload_drv DRV_EN VSS 10f
 Cload_step STEP VSS 10f
 Cload_clamp CLAMP VSS 10f
 
-.options method=gear maxord=2
+.options method=trap klu
 .control
 set num_threads=1
 set wr_vecnames

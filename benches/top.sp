@@ -42,7 +42,7 @@ Cload_ready READY 0 10f
 
 * start from the power-down steady state: XI clamped low, XO high, Cm charged to the difference
 .ic v(XI)=0 v(XO)={vdd} v(m1)=0 v(m2)={vdd}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save i(Vim) v(XI) v(XO) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring)

@@ -15,7 +15,6 @@ export FLOW_VARIANT ?= base
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # Corners
 # The flow repairs against both Liberty extremes, not the typical view alone.
@@ -32,7 +31,8 @@ export PLACE_DENSITY     = 0.60
 export MAKE_TRACKS       = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree
-# Liberty caps every fanout at 8, the clock tree included.
+# Liberty caps every fanout at 8, the clock tree included. With 100 um between buffers the
+# root of clk_ref drove 16 leaf buffers, so the distance is halved.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 50
 
@@ -43,5 +43,6 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Decap cells break rule M1.b in the kit's DRC deck, so only fillers are placed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Run
 export NUM_CORES ?= 2
 export OR_SEED   ?= 1
