@@ -28,4 +28,4 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 ## Simulation cost
 
-The whole-circuit bench does not fit CI. The delay-line bench spent 805 s of CPU on its first 1.19 us (36,338 Newton iterations, 18.5 ms each, 29% of the time points rejected), because every iteration evaluates about 2,700 PSP transistors and the d_cosim sequencer. The whole-circuit bench needs 11.8 us at a 200 ps maximum step, so one run takes hours on one thread. Both benches moved to `benches/long-runs.toml` (`make tt`, `make corners`, `make mc`), and their rows stand in signoff/pending.
+The whole-circuit bench does not fit CI. The delay-line bench spent 805 s of CPU on its first 1.19 us (36,338 Newton iterations, 18.5 ms each, 29% of the time points rejected), and the calibration run of the whole circuit took 40.7 minutes for 2.5 us (84,425 iterations, 28.8 ms each, typical, 2026-12-20). Profiling on short runs of the line bench showed that device evaluation of the about 2,600 PSP transistors takes 83% of the CPU time, at about 8 us per device and iteration, and that the d_cosim sequencer and its bridges cost nothing measurable; Verilator in place of Icarus changed nothing. KLU made the matrix factorisation 3.4 times faster (about 15% of the total), and trapezoidal integration needed 26% fewer iterations than Gear on the line bench, so both are used. At that rate the full whole-circuit run of 11.8 us needs two to three hours on one thread, so `top` and `line` are in `benches/long-runs.toml` (`make tt`, `make corners`, `make mc`), their rows stand in signoff/pending, and CI runs the `calibration` bench, the same circuit from START into the first injection cycles, at every corner.
