@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc logic test signoff clean
+.PHONY: build tt corners mc logic flow test signoff clean
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp
 
@@ -38,6 +38,10 @@ mc: build
 # sequencer's self-checking bench and reset test in Icarus
 logic:
 	tclsh scripts/logic_bench.tcl
+
+# sequencer through the ihp-sg13g2 flow, timed at the slow and fast Liberty corners
+flow:
+	tclsh scripts/flow_sequencer.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -25,7 +25,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION  = 400
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 export MAKE_TRACKS       = $(FLOW_DIR)/make_tracks.tcl
