@@ -29,12 +29,16 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop |
 | Pierce small-signal R_neg over Rm | at least 3 | 4.04 | 4.13 | 4.06 | pierce |
 | Power-down current (uA) | at most 2 at fast | | | 16.3 (unmet) | pd |
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +1880 | not run | not run | line |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +1235 | not run | not run | line |
 | Motional current after 100 driven cycles, driver alone (uA) | | 181 | 170 | 188 | driver |
 | Bare crystal frequency error at the benches' step (ppm) | within 20 | -13.2 | -13.2 | -13.2 | xtal |
 | Delay elements, stage 1 / 2 / 3 | | 8.14 ns / 851 ps / 86 ps | | | chain |
+| Sequencer bench, failed checks of 2,343,318 | 0 | 0 | | | logic (Icarus) |
+| Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
+| Sequencer setup / hold slack, 5% derate (ns) | at least 0 | | 65.3 / 0.364 | 67.9 / 0.125 | flow (kit's slow and fast Liberty) |
+| Sequencer routing violations | 0 | 0 | | | flow |
 
-The line figure comes from one run at typical before the last two changes to the delay line (the half element was resized and the flops got a reset); the whole-circuit bench has not completed a run yet, because one run takes hours of CPU (see below). The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
+The line figure comes from one run at typical on commit 90eda26 with Gear integration (the bench now uses trapezoidal integration and KLU). The whole-circuit bench `top` has not completed a run, because one run takes two to three hours of CPU (see below); the `calibration` bench runs the same circuit from START into the first injection cycles. The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
 
 ## Getting started
 
@@ -45,7 +49,7 @@ make tt      # whole circuit at typical, START to the end of injection
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with fixed-seed mismatch at every corner. `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with fixed-seed mismatch at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet. The CI sign-off takes about an hour on 8 cores, most of it the calibration bench at the three corners.
 
 ## Repository
 
@@ -65,6 +69,7 @@ One thread, schematic, on this machine with other runs beside it.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
+| calibration | 2.5 us, whole circuit with d_cosim | 40.7 min at typical (84,425 iterations, 21,838 time points) |
 | tia_loop | .op and .ac | about 1 s |
 | tia_noise | .op, .ac and .noise | 4 to 7 s |
 | tia_step | 1.1 us | 69 s |
@@ -74,6 +79,8 @@ One thread, schematic, on this machine with other runs beside it.
 | chain | 560 ns | about 30 s |
 | seq_smoke | 12 us, logic only | about 300 s |
 | pd | 2 us, whole macro with the sequencer's gates | about 440 s |
+| logic | Icarus, both sequencer benches | about 10 s |
+| flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | about 2.7 min |
 | line | 2.3 us, line with d_cosim | 43 min (99,102 iterations, 22,373 time points) |
 | top | 11.8 us at a 200 ps step | not completed; several hours by extrapolation from line |
 
