@@ -41,21 +41,17 @@ proc first_edge {times values level edge after} {
 
 # the supplies start at time zero, so edges are taken after START only
 set start_time [first_edge $times $start $level rising 0]
-set drive_on [first_edge $times $drive $level rising $start_time]
-set drive_edges [edges_after $times $drive $level falling $drive_on]
-set drive_off [expr {[llength $drive_edges] ? [lindex $drive_edges 0] : [lindex $times end]}]
-
-# START to injection enable
-set enable_cycles [expr {($drive_on - $start_time) * $series_hz}]
-
-# CLK_INJ over the injection
-set inject_edges [edges_after $times $clock_inj $level rising $drive_on $drive_off]
-set drive_cycles [llength $inject_edges]
-set inj_error_ppm [dict get [measure::period_error $inject_edges $series_hz 0 [expr {$drive_cycles - 1}]] error_ppm]
+set decoded [expr {[lindex $code_error end] < $level}]
+set figures {decoded ringing_ua ringing_ppm clk_ref_error_ps}
 
 # ringing after the step, cycles 1 to 3
 set ringing [measure::envelope $times $motional $series_hz [expr {$start_time + $period}] [expr {$start_time + 4 * $period}]]
 set ringing_ua [expr {[dict get $ringing peak] * 1e6}]
+
+# injection, if it started; without it the injection figures stay unprinted and their rows fail
+set drive_edges [edges_after $times $drive $level rising $start_time]
+set injected [expr {[llength $drive_edges] > 0}]
+set drive_on [expr {$injected ? [lindex $drive_edges 0] : [lindex $times end]}]
 
 # ringing frequency, zero crossings of the motional current over cycles 2 to 8
 set zeros [edges_after $times $motional 0.0 rising [expr {$start_time + 1.5 * $period}] $drive_on]
@@ -67,17 +63,31 @@ set reference_edges [edges_after $times $clock_ref $level rising $start_time]
 set reference_period [dict get [measure::period_error $reference_edges $series_hz 2 7] period_s]
 set clk_ref_error_ps [expr {($reference_period - $zero_period) * 1e12}]
 
-set decoded [expr {[lindex $code_error end] < $level}]
-set figures {inj_error_ppm enable_cycles ringing_ua ringing_ppm clk_ref_error_ps drive_cycles decoded}
+if {$injected} {
+    set falls [edges_after $times $drive $level falling $drive_on]
+    set drive_off [expr {[llength $falls] ? [lindex $falls 0] : [lindex $times end]}]
+
+    # START to injection enable
+    set enable_cycles [expr {($drive_on - $start_time) * $series_hz}]
+
+    # CLK_INJ over the injection
+    set inject_edges [edges_after $times $clock_inj $level rising $drive_on $drive_off]
+    set drive_cycles [llength $inject_edges]
+    set inj_error_ppm [dict get [measure::period_error $inject_edges $series_hz 0 [expr {$drive_cycles - 1}]] error_ppm]
+    lappend figures enable_cycles inj_error_ppm drive_cycles
+}
 
 # end of injection, in the whole run only
-if {$bench eq "top"} {
+if {$bench eq "top" && $injected} {
     set end [measure::envelope $times $motional $series_hz [expr {$drive_off - 2 * $period}] $drive_off]
     set im_end_ua [expr {[dict get $end peak] * 1e6}]
     set ready_rose [expr {[lindex $ready end] > $level}]
     set function_ok [expr {$ready_rose && $decoded && $drive_cycles == 100
         && abs($inj_error_ppm) < 6000 && $im_end_ua > $ringing_ua}]
     lappend figures im_end_ua function_ok
+} elseif {$bench eq "top"} {
+    lappend figures function_ok
+    set function_ok 0
 }
 
 foreach name $figures {
