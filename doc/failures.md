@@ -22,6 +22,10 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default.
 
+## Stage-3 hand-off
+
+**Stage 3 read codes near its bottom.** At typical the rising stage-3 code was 4 and the falling one 12 (line bench, 2026-12-20), where one stage-2 element of remainder should give 10 or more. The stage-2 flops sample their taps directly, while the edge reaches stage 3 only after the stage-2 mux, its keeper load and two inverters, so the remainder that stage 3 sees is about half a nanosecond shorter than the one stage 2 measured. At the slow corner the calibration run ended with code_error set and no injection (calibration, slow, 2026-12-20). The fix the plan already names is to feed each flop through a replica of its mux leg and of the path after it; it is not built yet.
+
 ## TIA hold
 
 **The hold ended before the TIA had settled.** Once the bias mirror drove the starving devices fully on in power-down, the TIA's four-cell hold timer ran fast while the bias came up, and the hold lasted 19 ns instead of about 30. In the calibration run at typical (2026-12-20, before the fix) the CLK_REF periods over edges 3 to 8 were up to 0.6 ns short of the crystal's zero-crossing period while the gain stage's baseline settled. The timer cells now carry larger timing capacitors (cside 9u), and the hold is 51 ns in tia_step at typical.
