@@ -46,9 +46,11 @@ this project, or says plainly that none does yet.
      - Launch and sample edges made from IN inside ``delay_line``; the launch path
        holds replicas of the stage-3 clock driver, fine mux leg, ring inverter and
        half element.
-     - ``line`` and ``top`` at every corner through ``inj_error_ppm``. The check
-       with codes held (ring period against the latched one within 50 ps) is not
-       built yet.
+     - ``calibration`` at every corner through ``inj_error_ppm`` (+87 ppm at
+       typical). The flops still sample their taps directly, without the replica
+       of the mux leg and the path into the next stage, and at slow a stage-3 code
+       falls out of range for it; the check with codes held (ring period against
+       the latched one within 50 ps) is not built yet.
    * - R5
      - A current-limited Pierce core settles with 2 Lm / Rm whatever its gain.
      - critical
