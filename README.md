@@ -25,11 +25,11 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 
 | Figure | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Injection error over the first 13 injection cycles, whole circuit (ppm) | within 2000 | +87 | no injection (code error) | see CI | calibration |
-| START to injection enable (crystal cycles) | at most 16 | 10.8 | no injection | see CI | calibration |
-| Motional ringing after the START step (uA) | | 1.57 | 1.39 | see CI | calibration |
-| Ringing frequency against series resonance (ppm) | | +69 | +83 | see CI | calibration |
-| CLK_REF period over edges 3 to 8 against the crystal's zero-crossing period (ps) | | -278 | -235 | see CI | calibration |
+| Injection error over the first 13 injection cycles, whole circuit (ppm) | within 2000 | +87 | no injection (code error) | +14,927 | calibration |
+| START to injection enable (crystal cycles) | at most 16 | 10.8 | no injection | 9.7 | calibration |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.57 | 1.39 | 1.70 | calibration |
+| Ringing frequency against series resonance (ppm) | within 200 | +69 | +83 | +85 | calibration |
+| CLK_REF period over edges 3 to 8 against the crystal's zero-crossing period (ps) | within 20 | -278 | -235 | -60 | calibration |
 | TIA rms edge jitter, estimated from .noise (ps) | at most 90 | 75.1 | 81.3 | 78.7 | tia_noise |
 | TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop |
 | Pierce small-signal R_neg over Rm | at least 3 | 4.04 | 4.13 | 4.06 | pierce |
@@ -43,7 +43,7 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Sequencer setup / hold slack, 5% derate (ns) | at least 0 | | 65.3 / 0.364 | 67.9 / 0.125 | flow (kit's slow and fast Liberty) |
 | Sequencer routing violations | 0 | 0 | | | flow |
 
-The calibration figures come from runs on the netlists of commit 1da8af6 (trapezoidal integration, before KLU was added) on 2026-12-20; the fast run had not finished when this was written, and CI prints it. The line figure comes from one run at typical on commit 90eda26 with Gear integration (the bench now uses trapezoidal integration and KLU). The whole-circuit bench `top` has not completed a run, because one run takes two to three hours of CPU (see below); the `calibration` bench runs the same circuit from START into the first injection cycles. The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
+The calibration figures come from runs on the netlists of commit 1da8af6 (trapezoidal integration, before KLU was added) on 2026-12-20. The line figure comes from one run at typical on commit 90eda26 with Gear integration (the bench now uses trapezoidal integration and KLU). The whole-circuit bench `top` has not completed a run, because one run takes two to three hours of CPU (see below); the `calibration` bench runs the same circuit from START into the first injection cycles. The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
 
 ## Getting started
 

@@ -24,7 +24,7 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 ## Stage-3 hand-off
 
-**Stage 3 read codes near its bottom.** At typical the rising stage-3 code was 4 and the falling one 12 (line bench, 2026-12-20), where one stage-2 element of remainder should give 10 or more. The stage-2 flops sample their taps directly, while the edge reaches stage 3 only after the stage-2 mux, its keeper load and two inverters, so the remainder that stage 3 sees is about half a nanosecond shorter than the one stage 2 measured. At the slow corner the calibration run ended with code_error set and no injection (calibration, slow, 2026-12-20). The fix the plan already names is to feed each flop through a replica of its mux leg and of the path after it; it is not built yet.
+**Stage 3 read codes near its bottom.** At typical the rising stage-3 code was 4 and the falling one 12 (line bench, 2026-12-20), where one stage-2 element of remainder should give 10 or more. The stage-2 flops sample their taps directly, while the edge reaches stage 3 only after the stage-2 mux, its keeper load and two inverters, so the remainder that stage 3 sees is about half a nanosecond shorter than the one stage 2 measured. At the slow corner the calibration run ended with code_error set and no injection, and at the fast corner the ring ran 14,900 ppm fast (calibration, 2026-12-20), where stage 2 also spans only 2.15 of its elements against the 2.3 planned (chain bench). The fix the plan already names is to feed each flop through a replica of its mux leg and of the path after it; it is not built yet.
 
 ## TIA hold
 
