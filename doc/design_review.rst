@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by readers who had only the
-specification, the locked limits and the plan. The first review gave R1 to R13,
-the second gave S1 to S6. Each row names the run or test that covers the case in
-this project, or says plainly that none does yet.
+Two readings of the plan before design work, each with only the specification,
+the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
+Each row names the run or test that covers the case in this project, or says
+plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
