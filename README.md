@@ -82,7 +82,7 @@ One thread, schematic, on this machine with other runs beside it.
 | pierce | .ac and short transients | 170 to 180 s |
 | driver | 10 us | 130 to 145 s |
 | chain | 560 ns | about 30 s |
-| seq_smoke | 12 us, logic only | about 300 s |
+| seq_smoke | 12 us, logic only | about 300 s in its first run; a later run on a loaded machine had not finished after 30 minutes, not investigated |
 | pd | 2 us, whole macro with the sequencer's gates | about 440 s |
 | logic | Icarus, both sequencer benches | about 10 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | about 2.7 min |
