@@ -87,6 +87,6 @@ One thread, schematic, on this machine with other runs beside it.
 | logic | Icarus, both sequencer benches | about 10 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | about 2.7 min |
 | line | 2.3 us, line with d_cosim | 43 min (99,102 iterations, 22,373 time points) |
-| top | 11.8 us at a 200 ps step | not completed; several hours by extrapolation from line |
+| top | 11.8 us at a 200 ps step | not completed; two to three hours by extrapolation from the calibration run |
 
 The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
