@@ -50,7 +50,7 @@ The calibration figures come from runs on the netlists of commit 1da8af6 (trapez
 The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
 
 ```
-make tt      # whole circuit at typical, START to the end of injection
+make tt      # whole circuit at typical, START to the end of injection (hours of CPU)
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
