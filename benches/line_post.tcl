@@ -18,25 +18,14 @@ set ring_start [lindex $starts end]
 
 # CLK_INJ period over the first ten loops after the second
 lassign [measure::signal $data 1] times clock
-set edges {}
-foreach edge [measure::crossings $times $clock $level rising] {
-    if {$edge > $ring_start} {
-        lappend edges $edge
-    }
-}
+set edges [measure::crossings_between $times $clock $level rising $ring_start]
 set result [measure::period_error $edges $series_hz 2 10]
 puts "inj_error_ppm = [dict get $result error_ppm]"
 
 # rising against falling loop delay, from the ring output's high and low times
 lassign [measure::signal $data 2] times out
-set rises {}
-foreach edge [measure::crossings $times $out $level rising] {
-    if {$edge > $ring_start} { lappend rises $edge }
-}
-set falls {}
-foreach edge [measure::crossings $times $out $level falling] {
-    if {$edge > [lindex $rises 0]} { lappend falls $edge }
-}
+set rises [measure::crossings_between $times $out $level rising $ring_start]
+set falls [measure::crossings_between $times $out $level falling [lindex $rises 0]]
 set high 0.0
 set low 0.0
 for {set i 1} {$i <= 4} {incr i} {

@@ -21,18 +21,8 @@ lassign [measure::signal $data 5] - ready
 lassign [measure::signal $data 6] - code_error
 lassign [measure::signal $data 7] - start
 
-proc edges_after {times values level edge after {before inf}} {
-    set found {}
-    foreach time [measure::crossings $times $values $level $edge] {
-        if {$time > $after && $time < $before} {
-            lappend found $time
-        }
-    }
-    return $found
-}
-
 proc first_edge {times values level edge after} {
-    set found [edges_after $times $values $level $edge $after]
+    set found [measure::crossings_between $times $values $level $edge $after]
     if {[llength $found] == 0} {
         error "no $edge edge after $after"
     }
@@ -49,29 +39,30 @@ set ringing [measure::envelope $times $motional $series_hz [expr {$start_time + 
 set ringing_ua [expr {[dict get $ringing peak] * 1e6}]
 
 # injection, if it started; without it the injection figures stay unprinted and their rows fail
-set drive_edges [edges_after $times $drive $level rising $start_time]
+set drive_edges [measure::crossings_between $times $drive $level rising $start_time]
 set injected [expr {[llength $drive_edges] > 0}]
 set drive_on [expr {$injected ? [lindex $drive_edges 0] : [lindex $times end]}]
 
 # ringing frequency, zero crossings of the motional current over cycles 2 to 8
-set zeros [edges_after $times $motional 0.0 rising [expr {$start_time + 1.5 * $period}] $drive_on]
-set ringing_ppm [dict get [measure::period_error $zeros $series_hz 0 6] error_ppm]
-set zero_period [dict get [measure::period_error $zeros $series_hz 0 6] period_s]
+set zeros [measure::crossings_between $times $motional 0.0 rising [expr {$start_time + 1.5 * $period}] $drive_on]
+set crystal [measure::period_error $zeros $series_hz 0 6]
+set ringing_ppm [dict get $crystal error_ppm]
+set zero_period [dict get $crystal period_s]
 
 # CLK_REF period over its rising edges 3 to 8 against the crystal's zero-crossing period
-set reference_edges [edges_after $times $clock_ref $level rising $start_time]
+set reference_edges [measure::crossings_between $times $clock_ref $level rising $start_time]
 set reference_period [dict get [measure::period_error $reference_edges $series_hz 2 7] period_s]
 set clk_ref_error_ps [expr {($reference_period - $zero_period) * 1e12}]
 
 if {$injected} {
-    set falls [edges_after $times $drive $level falling $drive_on]
+    set falls [measure::crossings_between $times $drive $level falling $drive_on]
     set drive_off [expr {[llength $falls] ? [lindex $falls 0] : [lindex $times end]}]
 
     # START to injection enable
     set enable_cycles [expr {($drive_on - $start_time) * $series_hz}]
 
     # CLK_INJ over the injection
-    set inject_edges [edges_after $times $clock_inj $level rising $drive_on $drive_off]
+    set inject_edges [measure::crossings_between $times $clock_inj $level rising $drive_on $drive_off]
     set drive_cycles [llength $inject_edges]
     set inj_error_ppm [dict get [measure::period_error $inject_edges $series_hz 0 [expr {$drive_cycles - 1}]] error_ppm]
     lappend figures enable_cycles inj_error_ppm drive_cycles

@@ -147,6 +147,17 @@ proc measure::crossings {times values level edge} {
     return $found
 }
 
+# Crossings strictly between two times
+proc measure::crossings_between {times values level edge after {before inf}} {
+    set found {}
+    foreach time [crossings $times $values $level $edge] {
+        if {$time > $after && $time < $before} {
+            lappend found $time
+        }
+    }
+    return $found
+}
+
 # Linear interpolation inside the sampled range
 proc measure::value_at {times values time} {
     if {$time < [lindex $times 0] || $time > [lindex $times end]} {

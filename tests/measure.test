@@ -116,6 +116,13 @@ test crossings-falling {falling crossings lie half a period later} -body {
     all_near $found $expected 1e-12
 } -result 1
 
+test crossings-window {only crossings strictly inside the window, rising and falling apart} -body {
+    lassign [sampled_sine 10e6 1.0 0.2 0.0 0.13e-9 1.02e-6] times values
+    set rising [measure::crossings_between $times $values 0.2 rising 250e-9 500e-9]
+    set falling [measure::crossings_between $times $values 0.2 falling 260e-9]
+    list [all_near $rising {300e-9 400e-9} 1e-12] [llength $falling] [all_near [lindex $falling 0] 350e-9 1e-12]
+} -result {1 7 1}
+
 # Period error
 
 test ppm-high {edges 800 ppm fast} -body {
