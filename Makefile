@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc logic flow test signoff clean
+.PHONY: build tt corners mc crossings logic flow test signoff clean
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp
 
@@ -34,6 +34,18 @@ mc: build
 	signoff sim $(LONG) line --corner typ
 	signoff sim $(LONG) line --corner slow --out build/signoff/mc-slow
 	signoff sim $(LONG) line --corner fast --out build/signoff/mc-fast
+
+# each block's shortest bench at the crossings of the specification's ranges
+# A miss does not stop the record. The target fails at the end if any run missed.
+crossings: build
+	@status=0; \
+	for corner in slow_hot fast_hot_low fast_cold slow_rc_best fast_rc_worst; do \
+	  for bench in tia_loop tia_noise tia_step xtal chain half_step mirror power_up pd_blocks driver pierce; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/signoff/crossings-$$bench-$$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # sequencer's self-checking bench and reset test in Icarus
 logic:

@@ -23,7 +23,7 @@ vstep steps 0 0
 rstep steps step 1k
 vclamp clamps 0 0
 rclamp clamps clamp 1k
-xdrv vdd vss vdrv en clk step clamp xi xo injection_driver
+xdrv vdd vss vdrv en clk step clamp vss xi xo injection_driver
 
 * Pierce core idle with its loads switched in, as during injection
 vbn vbn vss 0
@@ -43,15 +43,16 @@ cbrdi xi 0 1p
 cpado xo 0 1p
 cbrdo xo 0 1p
 
-* second driver in power-down, clamped, with its own supplies and crystal
+* second driver in power-down, with its own supplies and crystal; PD alone holds the
+* clamps, because the unpowered sequencer leaves CLAMP at 0 V
 vddp vsrcp 0 {vsup}
 rvddp vsrcp vddp 0.5
 rvssp vssp 0 0.5
 vdrvp vdrvsp 0 {0.76*vdrv_tol}
 rdrvp vdrvsp vdrvp 5
-vclampp clampsp 0 {vsup}
-rclampp clampsp clampp 1k
-xdrvp vddp vssp vdrvp vssp vssp vssp clampp xip xop injection_driver
+vpdp pdsp 0 {vsup}
+rpdp pdsp pdp 1k
+xdrvp vddp vssp vdrvp vssp vssp vssp vssp pdp xip xop injection_driver
 xcorep vddp vssp vssp vssp vssp vssp vddp xip xop pierce_core
 c0p xip xop 5p
 lmp xop m1p {lmot}
@@ -63,7 +64,7 @@ cpadop xop 0 1p
 cbrdop xop 0 1p
 
 .options method=trap
-.save v(xi) v(xo) v(vdrv) i(vim) i(vddp) i(vdrvp)
+.save v(xi) v(xo) v(vdrv) v(xip) v(xop) v(vddp) i(vim) i(vddp) i(vdrvp)
 
 .control
 set num_threads=1
@@ -95,6 +96,15 @@ let ipd_vdd_ua = -1e6*ipdd
 let ipd_vdrv_ua = -1e6*ipdr
 echo "ipd_vdd_ua = $&ipd_vdd_ua"
 echo "ipd_vdrv_ua = $&ipd_vdrv_ua"
-rusage time
+
+* clamp levels in power-down
+meas tran xi_pd avg v(xip) from=9u to=10u
+meas tran xo_pd avg v(xop) from=9u to=10u
+meas tran vdd_pd avg v(vddp) from=9u to=10u
+let xi_pd_mv = 1e3*xi_pd
+let xo_pd_drop_mv = 1e3*(vdd_pd - xo_pd)
+echo "xi_pd_mv = $&xi_pd_mv"
+echo "xo_pd_drop_mv = $&xo_pd_drop_mv"
+rusage totiter tranpoints traniter trantime
 .endc
 .end

@@ -12,7 +12,7 @@ Rvss vss_source vss 0.5
 Vref_rail ref_rail 0 {vdd}
 Iref ref_rail iref_pin {10u*iref_tol}
 Rref_shunt ref_rail iref_pin 10Meg
-Xbias vdd vss vdd iref_pin vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
+Xbias vdd vdd vss vdd iref_pin vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 
 * input edges through a kit inverter
 Vin in_source 0 PULSE({vdd} 0 50n 200p 200p 50n 100n)
@@ -22,8 +22,8 @@ Xinv in in_a vdd vss sg13g2_inv_1
 * half element off and on, and one fine element, each driving a ring-inverter load
 Xoff vdd vss vbn2 vbp2 in out_off vss vdd dl_half
 Xon vdd vss vbn2 vbp2 in out_on vdd vss dl_half
-Xfine vdd vss vbn2 vbp2 in out_fine fine_cell ms=24 wi=1u
-Xfine2 vdd vss vbn2 vbp2 out_fine out_fine2 fine_cell ms=24 wi=1u
+Xfine vdd vss vbn2 vbp2 in out_fine fine_cell ms=12 wi=1u
+Xfine2 vdd vss vbn2 vbp2 out_fine out_fine2 fine_cell ms=12 wi=1u
 Xl1 vdd vss out_off l1 dl_inv
 Xl2 vdd vss out_on l2 dl_inv
 Xl3 vdd vss out_fine2 l3 dl_inv

@@ -3,6 +3,7 @@ Whole macro in power-down, sequencer as its synthesised gates
 .include $ROOT/benches/sequencer_gates_top.inc
 .include $ROOT/spice/delay_line.sp
 .include $ROOT/spice/tia.sp
+.include $ROOT/spice/power_control.sp
 .include $ROOT/spice/period_latch.sp
 
 * supplies, 0.5 ohm in each rail; the macro's VDD and VDRV currents are what is measured
@@ -52,5 +53,6 @@ let ivdrv_ua = -idrv * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "ivdd_ua = $&ivdd_ua"
 echo "ivdrv_ua = $&ivdrv_ua"
+rusage totiter tranpoints traniter trantime
 .endc
 .end

@@ -18,7 +18,7 @@ rvdd vsrc vdd 0.5
 rvss vss 0 0.5
 iref vsrc iref {10u*iref_tol}
 ven en 0 {vsup}
-xbias vdd vss en iref vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
+xbias vdd vdd vss en iref vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 
 * sequencer levels through 1 kOhm with 200 ps edges
 vhold holds 0 pwl(0 {holdv} {release} {holdv} {release+200p} 0)
@@ -96,7 +96,7 @@ vstep steps 0 0
 rstep steps step 1k
 vclamp clamps 0 0
 rclamp clamps clamp 1k
-xdrv vddd vssd vdrv dren clk step clamp xid xod injection_driver
+xdrv vddd vssd vdrv dren clk step clamp vssd xid xod injection_driver
 
 * run bias: the start detector begins tripped (det high)
 .nodeset v(xr03.xdut.det)={vsup} v(xr06.xdut.det)={vsup} v(xr10.xdut.det)={vsup} v(xr15.xdut.det)={vsup}

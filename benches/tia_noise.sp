@@ -1,7 +1,6 @@
 * tia_noise: TIA edge jitter from .noise, calibrating, with crystal and pads
 .include $ROOT/spice/tia.sp
 .param vsup={vdd}
-.param iref={10u*iref_tol}
 
 * supplies
 vdd vdd_in 0 {vsup}
@@ -16,12 +15,8 @@ rhold hold_in hold 1k
 vrun run_in 0 0
 rrun run_in run 1k
 
-* bias mirror with the bench reference current pushed into IREF
-vrefsup vrefsup 0 {vsup}
-iref vrefsup iref_pin {iref}
-xbias vdd vss en iref_pin vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
-
-xtia vdd vss en hold run vbn0 vbp0 xi clk_ref tia
+* the hold timer needs no bias, so VBN and VBP are tied off
+xtia vdd vss en hold run vss vdd xi clk_ref tia
 cclk clk_ref vss 20f
 
 * Crystal. The ringing crystal acts as a current source, so the test current
@@ -55,10 +50,10 @@ xrt8 rt7 vss vss rsil w=0.5e-6 l=184.5e-6 m=1
 iref10k 0 r10k dc 0 ac 0
 r10k r10k vss 10k
 
-* Start the release and squarer latches in their calibrating states. The
-* dummy's nodes sit between off devices, and without a guess the operating
-* point fails at the slow corner.
-.nodeset v(xtia.rel)={vsup} v(xtia.s2o)=0 v(xtia.dummy)={vsup} v(xtia.dsn)=0 v(xtia.dsm)=0
+* Start the squarer latch in its calibrating state. The dummy's nodes sit
+* between off devices, and without a guess the operating point fails at the
+* slow corner.
+.nodeset v(xtia.s2o)=0 v(xtia.dummy)={vsup} v(xtia.dsn)=0 v(xtia.dsm)=0
 
 .control
 set num_threads=1

@@ -19,9 +19,9 @@ set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks cl
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Delay-line taps
-# Each stage's tap flops are clocked at least one CLK_REF period before the edge that decodes
-# them, so q has long settled. We still budget 30 ns for their clock-to-Q and wiring.
+# Sampler bank
+# The bank samples each stage at least one CLK_REF period before the edge that decodes it, so q
+# has long settled. We still budget 30 ns for the samplers' clock-to-Q and wiring.
 set_input_delay 30.0 -clock clk_ref [get_ports {q[*]}]
 
 # Outputs
@@ -29,6 +29,6 @@ set_input_delay 30.0 -clock clk_ref [get_ports {q[*]}]
 set_output_delay 20.0 -clock clk_ref [all_outputs]
 set_output_delay 20.0 -clock clk_inj -add_delay [all_outputs]
 
-# START and PD are left untimed. START clocks the started flop and PD clears it. The reset that
-# started releases in both domains settles before either clock runs, because CLK_REF appears
-# only after START has turned the TIA on, and CLK_INJ only after RING.
+# START and PD are left untimed. START clocks the started flop, and PD clears every flop. PD
+# falls before START, and CLK_REF appears only after START has turned the TIA on, so neither
+# clock runs while the reset is released or while started rises.

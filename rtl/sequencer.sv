@@ -1,10 +1,11 @@
 // Start-up sequencer of period-latch.
 //
 // START is latched without a clock and turns the bias, the TIA and the delay line on. We then
-// count CLK_REF rising edges to open and sample the three delay-line stages in turn, and
-// priority-decode each thermometer code into a one-hot tap select (stage 3 is sampled on a rising
-// and a falling edge and the mean code is used). Once the ring is closed, its XOR clock CLK_INJ
-// times 100 drive cycles, enables the Pierce bias ten cycles before the end and raises READY.
+// count CLK_REF rising edges to open and sample the three delay-line stages in turn through one
+// bank of 28 samplers, switched to the stage being measured, and priority-decode each code into a
+// one-hot tap select (stage 3 is sampled on a rising and a falling edge and the mean code is used).
+// Once the ring is closed, its XOR clock CLK_INJ times 100 drive cycles, enables the Pierce bias
+// ten cycles before the end and raises READY.
 
 `timescale 1ns/1ps
 `default_nettype none
@@ -14,7 +15,7 @@ module sequencer (
     input  wire         clk_inj,
     input  wire         start,
     input  wire         pd,
-    input  wire  [71:0] q,
+    input  wire  [27:0] q,
     output logic        bias_en,
     output logic        tia_en,
     output logic        tia_hold,
@@ -24,7 +25,12 @@ module sequencer (
     output logic        ring,
     output logic        fall,
     output logic        half,
-    output logic [2:0]  sample,
+    output logic        sample,
+    output logic [2:0]  bank,
+    output logic [2:0]  bank_n,
+    output logic [2:0]  launch,
+    output logic [2:0]  launch_n,
+    output logic        pol,
     output logic        drv_en,
     output logic        step,
     output logic        clamp,
@@ -33,7 +39,9 @@ module sequencer (
     output logic        pierce_hold,
     output logic        ready,
     output logic [71:0] sel,
+    output logic [71:0] sel_n,
     output logic [19:0] mid,
+    output logic [19:0] mid_n,
     output logic        code_error
 );
 
@@ -42,9 +50,32 @@ module sequencer (
     localparam int STAGE3_TAPS  = 28;
     localparam int STAGE2_BASE  = STAGE1_TAPS;
     localparam int STAGE3_BASE  = STAGE1_TAPS + STAGE2_TAPS;
-    localparam int LAST_EDGE    = 11;
     localparam int DRIVE_CYCLES = 100;
     localparam int PIERCE_LEAD  = 10;
+
+    // Tap polarity
+    // The coarse cells invert, so tap levels alternate. Tap j counts as reached when
+    // q[j] ^ j[0] ^ C1 is set in stage 1, q[j] ^ (n1 + j)[0] ^ C2 in stage 2 and q[j] ^ C3 in
+    // stage 3, where n1 and n2 are the taps handed on by stages 1 and 2. POL = (n1 + n2)[0] ^ CP
+    // closes the ring with an odd number of inversions. These follow the line's simulation.
+    localparam bit C1 = 1'b1;
+    localparam bit C2 = 1'b0;
+    localparam bit C3 = 1'b0;
+    localparam bit CP = 1'b1;
+
+    // Schedule
+    // CLK_REF rising edges ignored before the first launch, while the TIA's baseline settles.
+    // Every later event of the schedule counts from here.
+    localparam int BLANK_EDGES  = 4;
+    localparam int DECODE1_EDGE = BLANK_EDGES + 3;
+    localparam int DECODE2_EDGE = BLANK_EDGES + 5;
+    localparam int RISE_EDGE    = BLANK_EDGES + 7;
+    localparam int CLOSE_EDGE   = BLANK_EDGES + 8;
+    localparam int LAST_EDGE    = BLANK_EDGES + 9;
+    localparam int EDGE_BITS    = $clog2(LAST_EDGE + 1);
+
+    localparam logic [27:0] ODD_TAPS  = 28'haaa_aaaa;
+    localparam logic [27:0] EVEN_TAPS = 28'h555_5555;
 
     // One-hot mark of the highest set tap
     function automatic logic [27:0] highest(input logic [27:0] taps);
@@ -76,11 +107,15 @@ module sequencer (
             started <= 1'b1;
 
     // Calibration state
-    logic [3:0]             edge_count;
+    // PD clears every flop directly, so the sequencer leaves power-down in reset whatever its
+    // flops powered up to. Until START the CLK_REF domain holds its reset state.
+    logic [EDGE_BITS-1:0]   edge_count;
     logic [4:0]             rise_code;
     logic                   rise_valid;
     logic                   ring_closed;
     logic                   hold_set;
+    logic                   past_stage1, past_stage2;
+    logic                   n1_odd;
     logic [STAGE1_TAPS-1:1] stage1_select;
     logic [STAGE2_TAPS-1:1] stage2_select;
     logic [STAGE3_TAPS-1:1] stage3_select;
@@ -90,26 +125,33 @@ module sequencer (
 
     // Stage decodes
     // Each stage hands on the tap one below the highest it reached, so select bit i follows
-    // mark i + 1, and the midpoint takes half of that index.
-    logic [STAGE1_TAPS-1:0] stage1_q;
-    logic [STAGE2_TAPS-1:0] stage2_q;
-    logic [STAGE3_TAPS-1:0] stage3_q;
+    // mark i + 1, and the midpoint takes half of that index. Stage 3 uses the mean of its codes.
+    logic [STAGE1_TAPS-1:0] stage1_reached;
+    logic [STAGE2_TAPS-1:0] stage2_reached;
+    logic [STAGE3_TAPS-1:0] stage3_reached;
     logic [STAGE1_TAPS:0]   stage1_top;
     logic [STAGE2_TAPS:0]   stage2_top;
     logic [STAGE3_TAPS-1:0] stage3_rise, stage3_fall, stage3_hot;
     logic [19:1]            mid_hot;
+    logic                   n1_next_odd, n2_odd;
     logic [4:0]             fall_code;
     logic [5:0]             stage3_sum;
     logic [4:0]             stage3_code;
-    logic                   stage1_valid, stage2_valid, stage3_valid;
+    logic                   stage1_valid, stage2_valid, rise_ok, fall_ok, stage3_valid;
 
-    assign {stage3_q, stage2_q, stage1_q} = q;
+    assign stage1_reached = q[STAGE1_TAPS-1:0] ^ ODD_TAPS[STAGE1_TAPS-1:0] ^ {STAGE1_TAPS{C1}};
+    assign stage2_reached = q[STAGE2_TAPS-1:0] ^ ODD_TAPS[STAGE2_TAPS-1:0] ^ {STAGE2_TAPS{n1_odd ^ C2}};
+    assign stage3_reached = q ^ {STAGE3_TAPS{C3}};
 
     always_comb begin
-        stage1_top  = (STAGE1_TAPS + 1)'(highest(28'(stage1_q)));
-        stage2_top  = (STAGE2_TAPS + 1)'(highest(28'(stage2_q)));
-        stage3_rise = highest(stage3_q);
-        stage3_fall = highest(~stage3_q);
+        stage1_top  = (STAGE1_TAPS + 1)'(highest(28'(stage1_reached)));
+        stage2_top  = (STAGE2_TAPS + 1)'(highest(28'(stage2_reached)));
+        stage3_rise = highest(stage3_reached);
+        stage3_fall = highest(~stage3_reached);
+
+        // n = top - 1 is odd when the top tap is even
+        n1_next_odd = |(stage1_top & (STAGE1_TAPS + 1)'(EVEN_TAPS));
+        n2_odd      = |(stage2_top & (STAGE2_TAPS + 1)'(EVEN_TAPS));
 
         for (int m = 1; m < 10; m++)
             mid_hot[m] = stage1_top[2*m+1] || stage1_top[2*m+2];
@@ -121,21 +163,28 @@ module sequencer (
         stage3_hot  = STAGE3_TAPS'(1) << stage3_code;
     end
 
-    // A code of 0, or none at all, leaves no tap below it
-    assign stage1_valid = |stage1_q && !stage1_top[0];
-    assign stage2_valid = |stage2_q && !stage2_top[0];
-    assign stage3_valid = rise_valid && !(&stage3_q) && !stage3_fall[0] && stage3_code < 5'(STAGE3_TAPS);
+    // A code of 0, or none at all, leaves no tap below it. Stage 3 also rejects a code at its
+    // top, on either edge, because the edge may have run past the stage.
+    assign stage1_valid = |stage1_reached && !stage1_top[0];
+    assign stage2_valid = |stage2_reached && !stage2_top[0];
+    assign rise_ok      = |stage3_reached && !stage3_rise[0] && !stage3_rise[STAGE3_TAPS-1];
+    assign fall_ok      = !(&stage3_reached) && !stage3_fall[0] && !stage3_fall[STAGE3_TAPS-1];
+    assign stage3_valid = rise_valid && fall_ok;
 
     // Calibration on CLK_REF
-    always_ff @(posedge clk_ref or negedge started)
-        if (!started) begin
+    always_ff @(posedge clk_ref or posedge pd)
+        if (pd) begin
             edge_count    <= '0;
             gate          <= 1'b0;
-            sample        <= '0;
+            sample        <= 1'b0;
             fall          <= 1'b0;
             half          <= 1'b0;
+            pol           <= 1'b0;
             ring_closed   <= 1'b0;
             hold_set      <= 1'b0;
+            past_stage1   <= 1'b0;
+            past_stage2   <= 1'b0;
+            n1_odd        <= 1'b0;
             rise_code     <= '0;
             rise_valid    <= 1'b0;
             code_error    <= 1'b0;
@@ -150,66 +199,70 @@ module sequencer (
             stage1_set    <= 1'b0;
             stage2_set    <= 1'b0;
             stage3_set    <= 1'b0;
-        end else if (edge_count != 4'(LAST_EDGE)) begin
-            edge_count <= edge_count + 4'd1;
+        end else if (started && edge_count != EDGE_BITS'(LAST_EDGE)) begin
+            edge_count <= edge_count + 1'b1;
 
-            case (edge_count + 4'd1)
-                4'd2: gate <= 1'b1;
+            case (edge_count + 1'b1)
+                EDGE_BITS'(BLANK_EDGES): gate <= 1'b1;
 
-                4'd3: begin
-                    gate      <= 1'b0;
-                    sample[0] <= 1'b1;
+                EDGE_BITS'(BLANK_EDGES + 1): begin
+                    gate   <= 1'b0;
+                    sample <= 1'b1;
                 end
 
-                4'd4: begin
-                    sample[0] <= 1'b0;
-                    gate      <= 1'b1;
+                EDGE_BITS'(BLANK_EDGES + 2): begin
+                    sample      <= 1'b0;
+                    gate        <= 1'b1;
+                    past_stage1 <= 1'b1;
                 end
 
-                4'd5: begin
-                    gate      <= 1'b0;
-                    sample[1] <= 1'b1;
+                EDGE_BITS'(DECODE1_EDGE): begin
+                    gate        <= 1'b0;
+                    sample      <= 1'b1;
                     if (stage1_valid) begin
                         stage1_select <= stage1_top[STAGE1_TAPS:2];
                         stage1_moved  <= !stage1_top[1];
                         stage1_set    <= 1'b1;
                         mid_select    <= mid_hot;
                         mid_moved     <= !stage1_top[1] && !stage1_top[2];
+                        n1_odd        <= n1_next_odd;
                     end else begin
                         code_error <= 1'b1;
                     end
                 end
 
-                4'd6: begin
-                    sample[1] <= 1'b0;
-                    gate      <= 1'b1;
+                EDGE_BITS'(BLANK_EDGES + 4): begin
+                    sample      <= 1'b0;
+                    gate        <= 1'b1;
+                    past_stage2 <= 1'b1;
                 end
 
-                4'd7: begin
-                    sample[2] <= 1'b1;
+                EDGE_BITS'(DECODE2_EDGE): begin
+                    sample      <= 1'b1;
                     if (stage2_valid) begin
                         stage2_select <= stage2_top[STAGE2_TAPS:2];
                         stage2_moved  <= !stage2_top[1];
                         stage2_set    <= 1'b1;
+                        pol           <= n1_odd ^ n2_odd ^ CP;
                     end else begin
                         code_error <= 1'b1;
                     end
                 end
 
-                4'd8: begin
-                    gate      <= 1'b0;
-                    sample[2] <= 1'b0;
+                EDGE_BITS'(BLANK_EDGES + 6): begin
+                    gate   <= 1'b0;
+                    sample <= 1'b0;
                 end
 
-                4'd9: begin
+                EDGE_BITS'(RISE_EDGE): begin
                     fall       <= 1'b1;
-                    sample[2]  <= 1'b1;
+                    sample     <= 1'b1;
                     rise_code  <= encode(stage3_rise);
-                    rise_valid <= |stage3_q && !stage3_rise[0];
+                    rise_valid <= rise_ok;
                 end
 
-                4'd10: begin
-                    sample[2]   <= 1'b0;
+                EDGE_BITS'(CLOSE_EDGE): begin
+                    sample      <= 1'b0;
                     ring_closed <= 1'b1;
                     hold_set    <= 1'b1;
                     if (stage3_valid) begin
@@ -222,7 +275,7 @@ module sequencer (
                     end
                 end
 
-                4'd11: fall <= 1'b0;
+                EDGE_BITS'(LAST_EDGE): fall <= 1'b0;
 
                 default: ;
             endcase
@@ -236,8 +289,8 @@ module sequencer (
     logic       done;
     logic [6:0] drive_count;
 
-    always_ff @(posedge clk_inj or negedge started)
-        if (!started) begin
+    always_ff @(posedge clk_inj or posedge pd)
+        if (pd) begin
             injecting   <= 1'b0;
             done        <= 1'b0;
             drive_count <= '0;
@@ -278,10 +331,23 @@ module sequencer (
     assign tia_run  = done;
     assign ready    = done;
 
+    // Sampler bank and launch path
+    // The bank follows the stage being measured and stays on stage 3 through the ring. Both move
+    // on at a stage's sample edge, a cycle before the next launch, because the line's input
+    // switches with the launch path. The launch path is opened at ring closure.
+    assign bank     = {past_stage2, past_stage1 && !past_stage2, started && !past_stage1};
+    assign bank_n   = ~bank;
+    assign launch   = bank & {3{!ring_closed}};
+    assign launch_n = ~launch;
+
     assign sel[STAGE2_BASE-1:0]           = {stage1_select, stage1_set && !stage1_moved};
     assign sel[STAGE3_BASE-1:STAGE2_BASE] = {stage2_select, stage2_set && !stage2_moved};
     assign sel[71:STAGE3_BASE]            = {stage3_select, stage3_set && !stage3_moved};
     assign mid                            = {mid_select, stage1_set && !mid_moved};
+
+    // The line's mux legs are transmission gates, so each select also leaves inverted
+    assign sel_n = ~sel;
+    assign mid_n = ~mid;
 
 endmodule
 

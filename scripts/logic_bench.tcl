@@ -42,11 +42,12 @@ proc figure {output name log} {
 }
 
 set rtl [file join $root rtl sequencer.sv]
-set figures [dict create]
+set figures [dict create failures 0]
 
+# Both benches count failed checks, and failures is their sum
 foreach {top names} {
     sequencer_tb       {checks failures}
-    sequencer_reset_tb {checked_moments unknown_outputs}
+    sequencer_reset_tb {checked_moments unknown_outputs failures}
 } {
     set bench [file join $root tb $top.sv]
     set image [file join $out $top.vvp]
@@ -56,7 +57,11 @@ foreach {top names} {
     set output [run $log vvp -n $image]
 
     foreach name $names {
-        dict set figures $name [figure $output $name $log]
+        if {$name eq "failures"} {
+            dict incr figures failures [figure $output $name $log]
+        } else {
+            dict set figures $name [figure $output $name $log]
+        }
     }
 
     # Mismatch lines, for the run log

@@ -3,7 +3,7 @@
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_wrdata signal crossings period_error envelope worst
+    namespace export read_wrdata signal crossings period_error envelope worst average paired_periods
 }
 
 # Tcl's own test also takes nan, inf and hex, which never belong in a waveform.
@@ -181,6 +181,63 @@ proc measure::value_at {times values time} {
         return $v1
     }
     return [expr {$v0 + ($time - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
+}
+
+# Periods of a signal paired with clock edges
+
+# Each clock edge is paired with the signal's zero crossings of one direction: the first edge with
+# the last crossing before it, the next edges with the crossings counted on from there. Returns
+# the signal's period under each clock period, one fewer than the edges.
+proc measure::paired_periods {times values edges direction} {
+    if {[llength $edges] < 2} {
+        error "paired periods need at least two clock edges"
+    }
+    set zeros [crossings $times $values 0.0 $direction]
+    set first [lindex $edges 0]
+    set index -1
+    foreach zero $zeros {
+        if {$zero < $first} {
+            incr index
+        }
+    }
+    if {$index < 0 || $index + [llength $edges] > [llength $zeros]} {
+        error "too few $direction zero crossings for [llength $edges] clock edges"
+    }
+    set periods {}
+    for {set k 1} {$k < [llength $edges]} {incr k} {
+        lappend periods [expr {[lindex $zeros [expr {$index + $k}]] - [lindex $zeros [expr {$index + $k - 1}]]}]
+    }
+    return $periods
+}
+
+# Time average
+
+# The samples are joined by straight lines, so uneven steps are fine.
+proc measure::average {times values from to} {
+    set from [number $from "window start"]
+    set to [number $to "window end"]
+    if {$to <= $from} {
+        error "window end $to must come after its start $from"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to is not inside the samples ([lindex $times 0] to [lindex $times end])"
+    }
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    set area 0.0
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set area [expr {$area + ($time - $t0) * ($value + $v0) / 2.0}]
+        set t0 $time
+        set v0 $value
+    }
+    set area [expr {$area + ($to - $t0) * ([value_at $times $values $to] + $v0) / 2.0}]
+    return [expr {$area / ($to - $from)}]
 }
 
 # Period error

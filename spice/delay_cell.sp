@@ -1,36 +1,40 @@
-* delay_cell: current-starved buffer, two starved inverters each restored by a plain inverter
-.subckt delay_cell VDD VSS VBN VBP A Y ms=1 wi=0.3u wf=0.3u rp=2 cside=6.2u
+* delay_cell: inverting current-starved coarse element, two ramps that run opposite ways
+.subckt delay_cell VDD VSS VBN VBP A Y ms=1 cside=7.1u
 
-* shared starving pair; one N and one P for both halves, so that rising and
-* falling edges through the cell see the same two devices. They are the mirror's
-* own unit devices (2u/1u and 4u/1u, ms fingers), because a narrower copy loses
-* a quarter of its current at the slow corner.
-XMSN vgn VBN VSS VSS sg13_lv_nmos w=2u l=1u m={ms} as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSP vgp VBP VDD VDD sg13_lv_pmos w=4u l=1u m={ms} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Each half has its own starving pair. With one pair for both halves the idle
+* ramp hangs on the active starving node and takes charge from the ramp being
+* timed (4% rise-fall difference per cell in the chain bench). The pairs are
+* the mirror's unit devices drawn at twice the length and width, for matching.
+XMSN1 vgn1 VBN VSS VSS sg13_lv_nmos w=4u l=2u m={ms} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSP1 vgp1 VBP VDD VDD sg13_lv_pmos w=8u l=2u m={ms} as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSN2 vgn2 VBN VSS VSS sg13_lv_nmos w=4u l=2u m={ms} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSP2 vgp2 VBP VDD VDD sg13_lv_pmos w=8u l=2u m={ms} as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* first half
-XMN1 ramp1 A vgn VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
-XMP1 ramp1 A vgp VDD sg13_lv_pmos w={2*wi} l=0.13u as={wi*0.68u} ad={wi*0.68u} ps={4*wi+0.68u} pd={4*wi+0.68u}
-XMN2 inner ramp1 VSS VSS sg13_lv_nmos w={wf} l=0.13u as={wf*0.34u} ad={wf*0.34u} ps={2*wf+0.68u} pd={2*wf+0.68u}
-XMP2 inner ramp1 VDD VDD sg13_lv_pmos w={rp*wf} l=0.13u as={rp*wf*0.34u} ad={rp*wf*0.34u} ps={2*rp*wf+0.68u} pd={2*rp*wf+0.68u}
+* first half: ramp, restoring inverter, inverter, so the second ramp runs the other way
+XMN1 ramp1 A vgn1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1 ramp1 A vgp1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN2 restored ramp1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2 restored ramp1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN3 inner restored VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3 inner restored VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* second half
-XMN3 ramp2 inner vgn VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
-XMP3 ramp2 inner vgp VDD sg13_lv_pmos w={2*wi} l=0.13u as={wi*0.68u} ad={wi*0.68u} ps={4*wi+0.68u} pd={4*wi+0.68u}
-XMN4 Y ramp2 VSS VSS sg13_lv_nmos w={wf} l=0.13u as={wf*0.34u} ad={wf*0.34u} ps={2*wf+0.68u} pd={2*wf+0.68u}
-XMP4 Y ramp2 VDD VDD sg13_lv_pmos w={rp*wf} l=0.13u as={rp*wf*0.34u} ad={rp*wf*0.34u} ps={2*rp*wf+0.68u} pd={2*rp*wf+0.68u}
+* second half: ramp and restoring inverter, equal to the first. The restoring
+* inverters are drawn larger than minimum because their trip-point mismatch
+* sets the cell's random rise-fall difference.
+XMN4 ramp2 inner vgn2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP4 ramp2 inner vgp2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN5 Y ramp2 VSS VSS sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP5 Y ramp2 VDD VDD sg13_lv_pmos w=1.2u l=0.26u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* the inner node carries the gate load of one flop input, as the tap does
-XMND dummy inner VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPD dummy inner VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* timing capacitors, equal on both ramps; with the starving current they set the element
+* timing capacitors, equal on both ramps
 XC1 ramp1 VSS cap_cmim w={cside} l={cside}
 XC2 ramp2 VSS cap_cmim w={cside} l={cside}
 
-* wire estimates
+* wire estimates; restored also carries the drain load that the tap's mux leg
+* and bank switch put on Y, so the two restoring inverters see the same load
 Cw1 ramp1 VSS 1f
 Cw2 ramp2 VSS 1f
-Cwi inner VSS 2f
+Cwr restored VSS 3f
+Cwi inner VSS 1f
 Cwy Y VSS 2f
 .ends delay_cell

@@ -1,5 +1,5 @@
 * injection_driver: antiphase crystal drive on VDRV, START step and power-down clamps
-.subckt injection_driver VDD VSS VDRV EN CLK STEP CLAMP XI XO
+.subckt injection_driver VDD VSS VDRV EN CLK STEP CLAMP PD XI XO
 
 * input inverters
 XMN1 clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -8,8 +8,13 @@ XMN2 clkd clkb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XMP2 clkd clkb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN3 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP3 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clamp gate, NOR(CLAMP, PD): PD forces the clamps while the sequencer is unpowered
+* and its CLAMP output sits at 0 V
 XMN4 clampb CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP4 clampb CLAMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN5 clampb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP4 clampm CLAMP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.23p ps=3.08u pd=1.58u
+XMP5 clampb PD clampm VDD sg13_lv_pmos w=1.2u l=0.13u as=0.23p ad=0.408p ps=1.58u pd=3.08u
 
 * XI gates: NAND(EN, clkb) for the PMOS, NOR(enb, clkb) for the NMOS, so XI is CLK inverted
 XMNA1 pgi EN nai VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=1.52p ps=16.68u pd=8.38u
@@ -47,6 +52,7 @@ XMST XO STEP VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.36p ps=10.68u 
 * power-down clamps, about 2 kOhm each so leftover ringing decays within the power-down time
 XRCI XI ci VSS rhigh w=1e-6 l=1.3e-6 m=1
 XMCI ci CLAMP VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP ci PD VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRCO XO co VSS rhigh w=1e-6 l=1.3e-6 m=1
 XMCO co clampb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -61,4 +67,5 @@ CWCK clkb VSS 3f
 CWCD clkd VSS 3f
 CWEN enb VSS 3f
 CWCB clampb VSS 2f
+CWCM clampm VSS 1f
 .ends injection_driver

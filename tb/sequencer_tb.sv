@@ -1,4 +1,4 @@
-// Self-checking testbench of the sequencer, around a behavioural model of the delay line's flops
+// Self-checking testbench of the sequencer, around a behavioural model of the delay line's sampler bank
 
 `timescale 1ns/1ps
 `default_nettype none
@@ -15,8 +15,21 @@ module sequencer_tb;
     localparam int STAGE3_TAPS   = 28;
     localparam int DRIVE_CYCLES  = 100;
     localparam int PIERCE_CYCLES = 90;
-    localparam int LAST_EDGE     = 11;
-    localparam int REF_EDGES     = 14;
+    localparam int BLANK_EDGES   = 4;
+    localparam int DECODE1_EDGE  = BLANK_EDGES + 3;
+    localparam int DECODE2_EDGE  = BLANK_EDGES + 5;
+    localparam int SAMPLE1_EDGE  = BLANK_EDGES + 2;
+    localparam int SAMPLE2_EDGE  = BLANK_EDGES + 4;
+    localparam int CLOSE_EDGE    = BLANK_EDGES + 8;
+    localparam int LAST_EDGE     = BLANK_EDGES + 9;
+    localparam int REF_EDGES     = LAST_EDGE + 3;
+    localparam int ENABLE_CYCLES = 16;
+
+    // Tap polarity, as in the sequencer
+    localparam bit C1 = 1'b1;
+    localparam bit C2 = 1'b0;
+    localparam bit C3 = 1'b0;
+    localparam bit CP = 1'b1;
 
     // Every stimulus event lies on a 5 ns grid and every check 1 ns after an event, so a check
     // never shares a time step with an event.
@@ -29,14 +42,14 @@ module sequencer_tb;
     logic        clk_inj = 1'b0;
     logic        start   = 1'b0;
     logic        pd      = 1'b0;
-    logic [71:0] q       = '0;
+    logic [27:0] q       = '0;
 
     // Sequencer
-    wire         bias_en, tia_en, tia_hold, tia_run, line_en, gate, ring, fall, half;
-    wire         drv_en, step, clamp, pierce_en, loads, pierce_hold, ready, code_error;
-    wire  [2:0]  sample;
-    wire  [71:0] sel;
-    wire  [19:0] mid;
+    wire         bias_en, tia_en, tia_hold, tia_run, line_en, gate, ring, fall, half, sample;
+    wire         pol, drv_en, step, clamp, pierce_en, loads, pierce_hold, ready, code_error;
+    wire  [2:0]  bank, bank_n, launch, launch_n;
+    wire  [71:0] sel, sel_n;
+    wire  [19:0] mid, mid_n;
 
     sequencer dut (
         .clk_ref    (clk_ref),
@@ -54,6 +67,11 @@ module sequencer_tb;
         .fall       (fall),
         .half       (half),
         .sample     (sample),
+        .bank       (bank),
+        .bank_n     (bank_n),
+        .launch     (launch),
+        .launch_n   (launch_n),
+        .pol        (pol),
         .drv_en     (drv_en),
         .step       (step),
         .clamp      (clamp),
@@ -62,7 +80,9 @@ module sequencer_tb;
         .pierce_hold(pierce_hold),
         .ready      (ready),
         .sel        (sel),
+        .sel_n      (sel_n),
         .mid        (mid),
+        .mid_n      (mid_n),
         .code_error (code_error)
     );
 
@@ -91,22 +111,42 @@ module sequencer_tb;
             ones_through[i] = 1'b1;
     endfunction
 
-    // Delay-line flops
-    // Stage 1 catches the launched pulse with its trailing edge, which leaves a run of ones that
-    // ends at the highest flop reached. The stage-3 flops clock on the falling edge of CLK_REF
-    // while FALL is high, and every flop is held at 0 while the line is off.
+    // Tap index handed on by stages 1 and 2, 0 after an invalid stage-1 code
+    function automatic int stage1_tap;
+        stage1_tap = stage1_top >= 1 ? stage1_top - 1 : 0;
+    endfunction
+
+    // Sampler inversion along a coarse stage, odd taps inverted unless flipped
+    function automatic logic [27:0] alternate(input bit flip);
+        for (int j = 0; j < 28; j++)
+            alternate[j] = j[0] ^ flip;
+    endfunction
+
+    // Sampler bank
+    // The bank samples the stage that BANK selects. Stage 1 catches the launched pulse with its
+    // trailing edge, which leaves a run of reached taps that ends at the highest one. The coarse
+    // cells invert, so tap levels alternate, and samplers past the end of a stage read anything.
+    // Stage 3 is sampled again on the falling edge of CLK_REF while FALL is high, and the bank is
+    // held at 0 while the line is off.
+    logic [27:0] junk;
+
     always @(posedge clk_ref) begin
-        if (sample[0] === 1'b1)
-            q[19:0] <= #0.3 20'(ones_through(stage1_top) & ~ones_through(stage1_top - stage1_length));
-        if (sample[1] === 1'b1)
-            q[43:20] <= #0.3 24'(ones_through(stage2_top));
-        if (sample[2] === 1'b1 && fall === 1'b0)
-            q[71:44] <= #0.3 ones_through(rise_top);
+        junk = 28'($random(seed));
+        if (sample === 1'b1 && fall === 1'b0)
+            case (bank)
+                3'b001: q <= #0.3 {junk[27:20], 20'(ones_through(stage1_top)
+                                                    & ~ones_through(stage1_top - stage1_length))}
+                                  ^ alternate(C1);
+                3'b010: q <= #0.3 {junk[27:24], 24'(ones_through(stage2_top))}
+                                  ^ alternate(C2 ^ stage1_tap() % 2);
+                3'b100: q <= #0.3 ones_through(rise_top) ^ {28{C3}};
+                default: q <= #0.3 'x;
+            endcase
     end
 
     always @(negedge clk_ref)
-        if (sample[2] === 1'b1 && fall === 1'b1)
-            q[71:44] <= #0.3 ~ones_through(fall_top);
+        if (sample === 1'b1 && fall === 1'b1)
+            q <= #0.3 bank === 3'b100 ? ~ones_through(fall_top) ^ {28{C3}} : 'x;
 
     always @(line_en)
         if (line_en !== 1'b1)
@@ -132,7 +172,7 @@ module sequencer_tb;
             ref_edges++;
 
     always @(posedge clk_inj)
-        if (ref_started && ref_edges >= 10 && ref_drives <= DRIVE_CYCLES)
+        if (ref_started && ref_edges >= CLOSE_EDGE && ref_drives <= DRIVE_CYCLES)
             ref_drives++;
 
     // Checks
@@ -147,24 +187,40 @@ module sequencer_tb;
     endtask
 
     task automatic check_outputs;
-        int          sum, tap3;
+        int          sum, tap3, schedule;
         bit          done, driving, valid1, valid2, valid3, decoded1, decoded2, decoded3;
         logic [71:0] sel_want;
         logic [19:0] mid_want;
+        logic [2:0]  bank_want, launch_want;
+        bit          pol_want;
 
-        done    = ref_drives > DRIVE_CYCLES;
-        driving = ref_drives >= 1 && !done;
+        schedule = ref_edges - BLANK_EDGES;
+        done     = ref_drives > DRIVE_CYCLES;
+        driving  = ref_drives >= 1 && !done;
 
-        // Stage 3 takes the mean of its rising and falling codes, rounded up
+        // Stage 3 takes the mean of its rising and falling codes, rounded up. A code at the top
+        // of stage 3 on either edge is saturated.
         sum    = rise_top + fall_top;
         tap3   = sum / 2 + sum % 2;
         valid1 = stage1_top >= 1;
         valid2 = stage2_top >= 1;
-        valid3 = rise_top >= 1 && fall_top >= 1 && tap3 < STAGE3_TAPS;
+        valid3 = rise_top >= 1 && rise_top < STAGE3_TAPS - 1 && fall_top >= 1 && fall_top < STAGE3_TAPS - 1;
 
-        decoded1 = ref_edges >= 5 && valid1;
-        decoded2 = ref_edges >= 7 && valid2;
-        decoded3 = ref_edges >= 10 && valid3;
+        decoded1 = ref_edges >= DECODE1_EDGE && valid1;
+        decoded2 = ref_edges >= DECODE2_EDGE && valid2;
+        decoded3 = ref_edges >= CLOSE_EDGE && valid3;
+
+        // The bank follows the stage being measured, and the launch path closes with the ring
+        if (!ref_started)
+            bank_want = 3'b000;
+        else if (ref_edges < SAMPLE1_EDGE)
+            bank_want = 3'b001;
+        else if (ref_edges < SAMPLE2_EDGE)
+            bank_want = 3'b010;
+        else
+            bank_want = 3'b100;
+        launch_want = ref_edges >= CLOSE_EDGE ? 3'b000 : bank_want;
+        pol_want    = decoded2 && ((stage1_tap() + stage2_top - 1) % 2 == 1) != CP;
 
         sel_want = '0;
         mid_want = '0;
@@ -183,19 +239,28 @@ module sequencer_tb;
         check_value("line_en",     line_en,     ref_started && !done);
         check_value("step",        step,        ref_started && ref_drives == 0);
 
-        check_value("gate",        gate,        ref_edges == 2 || ref_edges == 4 || ref_edges == 6 || ref_edges == 7);
-        check_value("sample",      sample,      {ref_edges == 7 || ref_edges == 9, ref_edges == 5, ref_edges == 3});
-        check_value("fall",        fall,        ref_edges == 9 || ref_edges == 10);
-        check_value("ring",        ring,        ref_edges >= 10 && !done);
-        check_value("tia_hold",    tia_hold,    ref_edges >= 10 && !done);
+        check_value("gate",        gate,        schedule == 0 || schedule == 2 || schedule == 4 || schedule == 5);
+        check_value("sample",      sample,      schedule == 1 || schedule == 3 || schedule == 5 || schedule == 7);
+        check_value("fall",        fall,        schedule == 7 || schedule == 8);
+        check_value("ring",        ring,        ref_edges >= CLOSE_EDGE && !done);
+        check_value("tia_hold",    tia_hold,    ref_edges >= CLOSE_EDGE && !done);
+
+        check_value("bank",        bank,        bank_want);
+        check_value("bank_n",      bank_n,      3'(~bank_want));
+        check_value("launch",      launch,      launch_want);
+        check_value("launch_n",    launch_n,    3'(~launch_want));
+        check_value("pol",         pol,         pol_want);
 
         check_value("sel stage 1", sel[19:0],   sel_want[19:0]);
         check_value("sel stage 2", sel[43:20],  sel_want[43:20]);
         check_value("sel stage 3", sel[71:44],  sel_want[71:44]);
         check_value("mid",         mid,         mid_want);
+        check_value("sel_n",       sel_n,       ~sel_want);
+        check_value("mid_n",       mid_n,       72'(20'(~mid_want)));
         check_value("half",        half,        decoded3 && sum % 2 == 0);
         check_value("code_error",  code_error,
-                    (ref_edges >= 5 && !valid1) || (ref_edges >= 7 && !valid2) || (ref_edges >= 10 && !valid3));
+                    (ref_edges >= DECODE1_EDGE && !valid1) || (ref_edges >= DECODE2_EDGE && !valid2)
+                    || (ref_edges >= CLOSE_EDGE && !valid3));
 
         check_value("drv_en",      drv_en,      driving);
         check_value("pierce_hold", pierce_hold, driving);
@@ -212,8 +277,18 @@ module sequencer_tb;
         end
 
     // Drive cycles as the outputs show them
-    int drive_cycles = 0;
-    int pierce_lead  = 0;
+    int  drive_cycles = 0;
+    int  pierce_lead  = 0;
+    real start_time   = -1.0;
+    real enable_time  = -1.0;
+
+    always @(posedge start)
+        if (start_time < 0.0)
+            start_time = $realtime;
+
+    always @(posedge drv_en)
+        if (enable_time < 0.0)
+            enable_time = $realtime;
 
     always @(posedge clk_inj) begin
         if (drv_en === 1'b1)
@@ -233,6 +308,7 @@ module sequencer_tb;
     int  restart_drive;
     bit  ref_finished;
     bit  inj_finished;
+    bit  nominal_timing;
 
     task automatic default_settings(input string name);
         run_name       = name;
@@ -249,38 +325,44 @@ module sequencer_tb;
         abort_drive    = -1;
         restart_edge   = -1;
         restart_drive  = -1;
+        nominal_timing = 1'b1;
     endtask
 
     task automatic random_codes;
         stage1_top    = pick(1, STAGE1_TAPS - 1);
         stage1_length = pick(1, 8);
         stage2_top    = pick(1, STAGE2_TAPS - 1);
-        rise_top      = pick(1, STAGE3_TAPS - 1);
+        rise_top      = pick(1, STAGE3_TAPS - 2);
 
         // Half the falling codes lie near the rising one, as on a real ring
         if (pick(0, 1)) begin
-            fall_top = pick(1, STAGE3_TAPS - 1);
+            fall_top = pick(1, STAGE3_TAPS - 2);
         end else begin
             fall_top = rise_top + pick(-3, 3);
             if (fall_top < 1)
                 fall_top = 1;
-            if (fall_top > STAGE3_TAPS - 1)
-                fall_top = STAGE3_TAPS - 1;
+            if (fall_top > STAGE3_TAPS - 2)
+                fall_top = STAGE3_TAPS - 2;
         end
 
-        // An empty code or one that stops at tap 0, in one stage of every eight runs
-        case (pick(0, 31))
+        // An empty code, one that stops at tap 0, or a saturated stage-3 code, in one stage of
+        // every eight runs
+        case (pick(0, 39))
             0: stage1_top = pick(-1, 0);
             1: stage2_top = pick(-1, 0);
             2: rise_top   = pick(-1, 0);
             3: fall_top   = pick(-1, 0);
+            4: rise_top   = STAGE3_TAPS - 1;
             default: ;
         endcase
+        if (pick(0, 39) == 0)
+            fall_top = STAGE3_TAPS - 1;
 
         ref_delay      = GRID * pick(10, 60);
         close_delay    = GRID * pick(20, 60) + 15;
         hold_stops_ref = pick(0, 1);
         start_width    = pick(0, 7) == 0 ? GRID * pick(5, 400) : 20;
+        nominal_timing = 1'b0;
     endtask
 
     // One run from power-down through START, calibration and injection
@@ -341,7 +423,7 @@ module sequencer_tb;
             #(GRID * pick(1, 18));
             pd = 1'b1;
         end else if (abort_drive >= 0) begin
-            wait ((ref_edges >= 10 && ref_drives >= abort_drive) || inj_finished);
+            wait ((ref_edges >= CLOSE_EDGE && ref_drives >= abort_drive) || inj_finished);
             #(GRID * pick(1, 18));
             pd = 1'b1;
         end
@@ -349,7 +431,7 @@ module sequencer_tb;
 
     task automatic drive_restart;
         if (restart_drive >= 0)
-            wait (ref_edges >= 10 && ref_drives >= restart_drive);
+            wait (ref_edges >= CLOSE_EDGE && ref_drives >= restart_drive);
         else
             wait (ref_edges >= restart_edge);
         #(25);
@@ -372,6 +454,8 @@ module sequencer_tb;
 
         drive_cycles = 0;
         pierce_lead  = 0;
+        start_time   = -1.0;
+        enable_time  = -1.0;
         fork
             drive_start();
             drive_ref();
@@ -384,6 +468,18 @@ module sequencer_tb;
         if (complete) begin
             check_value("drive cycles", drive_cycles, DRIVE_CYCLES);
             check_value("pierce lead",  pierce_lead,  DRIVE_CYCLES - PIERCE_CYCLES);
+        end
+
+        // START to enable, with the first CLK_REF edge 80 ns after START and the first CLK_INJ
+        // edge 215 ns after RING
+        if (complete && nominal_timing) begin
+            checks++;
+            if (enable_time < 0.0 || enable_time - start_time > ENABLE_CYCLES * 2 * HALF_PERIOD) begin
+                failures++;
+                $display("%t  %s: enable %.1f ns after START", $realtime, run_name, enable_time - start_time);
+            end
+            if (runs == 1)
+                $display("enable_cycles = %.2f", (enable_time - start_time) / (2 * HALF_PERIOD));
         end
         #(100);
     endtask
@@ -464,12 +560,19 @@ module sequencer_tb;
 
         // Edge codes
         run_codes("lowest taps",              1,  1,  1,  1);
-        run_codes("top taps",                19, 23, 27, 27);
+        run_codes("top taps",                19, 23, 26, 26);
         run_codes("stage 3 sum odd",         12,  9, 10, 11);
         run_codes("stage 3 sum even",        12,  9, 12, 12);
-        run_codes("stage 3 sum odd at top",  12,  9, 27, 26);
+        run_codes("stage 3 sum odd at top",  12,  9, 26, 25);
         run_codes("stage 3 sum odd at 3",    12,  9,  1,  2);
-        run_codes("stage 3 rise far below",  12,  9,  2, 27);
+        run_codes("stage 3 rise far below",  12,  9,  2, 26);
+
+        // Tap parity of stages 1 and 2
+        run_codes("n1 odd, n2 odd",          12, 10, 14, 15);
+        run_codes("n1 odd, n2 even",         12,  9, 14, 15);
+        run_codes("n1 even, n2 odd",         13, 10, 14, 15);
+        run_codes("n1 even, n2 even",        13,  9, 14, 15);
+        run_codes("n1 0, n2 0",               1,  1, 14, 15);
 
         default_settings("stage 1 all ones");
         stage1_top    = 19;
@@ -492,13 +595,19 @@ module sequencer_tb;
         run_codes("fall all ones",           12,  9, 14, -1);
         run_codes("every stage empty",       -1, -1, -1, -1);
 
+        // Saturated stage-3 codes
+        run_codes("rise at the top",         12,  9, 27, 15);
+        run_codes("fall at the top",         12,  9, 14, 27);
+        run_codes("both at the top",         12,  9, 27, 27);
+        run_codes("stage 1 empty, stage 2 odd", -1, 10, 14, 15);
+
         // START while PD is high
         run_start_in_power_down("START inside PD", 1'b0);
         run_start_in_power_down("START held across the fall of PD", 1'b1);
 
         // A second START during a run
         default_settings("second START in calibration");
-        restart_edge = 6;
+        restart_edge = BLANK_EDGES + 4;
         run_with_restart();
 
         default_settings("second START in injection");

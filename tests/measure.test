@@ -214,6 +214,62 @@ test worst-bad {an empty list or a word is an error} -body {
     list [catch {measure::worst {}}] [catch {measure::worst {1 abc}}]
 } -result {1 1}
 
+# Paired periods
+
+test paired-chirp {each clock period is paired with the signal period under it} -body {
+    # a signal whose period grows by 1 ns a cycle, and clock edges 30 ns after each zero crossing
+    set times {}
+    set values {}
+    set zeros {}
+    set time 0.0
+    for {set k 0} {$k < 8} {incr k} {
+        set period [expr {100e-9 + $k * 1e-9}]
+        lappend zeros $time
+        for {set i 0} {$i < 200} {incr i} {
+            lappend times [expr {$time + $i * $period / 200}]
+            lappend values [expr {sin(2 * $pi * $i / 200.0)}]
+        }
+        set time [expr {$time + $period}]
+    }
+    lappend times $time
+    lappend values 0.0
+    set edges {}
+    foreach k {2 3 4 5} {
+        lappend edges [expr {[lindex $zeros $k] + 30e-9}]
+    }
+    all_near [measure::paired_periods $times $values $edges rising] {102e-9 103e-9 104e-9} 1e-12
+} -result 1
+
+test paired-short {too few crossings after the first edge is an error} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    set values {-1 1 -1 1}
+    list [catch {measure::paired_periods $times $values {0.5e-9 5e-9 9e-9} rising}] \
+        [catch {measure::paired_periods $times $values {0.5e-9} rising}]
+} -result {1 1}
+
+# Time average
+
+test average-ramp {the mean of a ramp over uneven steps is its midpoint value} -body {
+    set times {0 1e-9 1.5e-9 4e-9 10e-9}
+    set values {}
+    foreach time $times {
+        lappend values [expr {2.0 + 3e8 * $time}]
+    }
+    near [measure::average $times $values 1.2e-9 8e-9] [expr {2.0 + 3e8 * 4.6e-9}] 1e-12
+} -result 1
+
+test average-step {a step half way through a window averages to the midpoint of its levels} -body {
+    set times {0 5e-9 5.000001e-9 10e-9}
+    set values {1.0 1.0 3.0 3.0}
+    near [measure::average $times $values 0 10e-9] 2.0 1e-5
+} -result 1
+
+test average-bad {a window outside the samples or reversed is an error} -body {
+    set times {0 1e-9 2e-9}
+    set values {1 1 1}
+    list [catch {measure::average $times $values 0 3e-9}] [catch {measure::average $times $values 1e-9 0.5e-9}]
+} -result {1 1}
+
 # Command line
 
 test cli-gated {rising clock edges while the gate is high} -body {

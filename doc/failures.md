@@ -4,27 +4,39 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 ## Delay elements
 
-**Narrow starving devices lost current at the slow corner.** A starving NMOS of 1u/1u copying the mirror's 2u/1u diode carried 3.5 uA instead of 4.5 uA at slow, and the stage-1 element spread 3:1 between slow and fast. Every starving device is now the mirror's own unit (2u/1u N, 4u/1u P) with m fingers, and the currents follow IREF within about 12%.
+**Narrow starving devices lost current at the slow corner.** A starving NMOS of 1u/1u copying the mirror's 2u/1u diode carried 3.5 uA instead of 4.5 uA at slow, and the stage-1 element spread 3:1 between slow and fast. Every starving device is now a scaled copy of the mirror's own unit (2u/1u N, 4u/1u P), and the currents follow IREF within about 12%.
 
-**A chain of starved inverters did not track the corners.** With slow input ramps the element delay depended on where the next inverter started to conduct, not only on C V / I. Each half of `delay_cell` is now a starved inverter that charges a cap_cmim ramp, followed by a plain inverter that restores the edge.
+**A chain of starved inverters did not track the corners.** With slow input ramps the element delay depended on where the next inverter started to conduct, not only on C V / I. Each half of `delay_cell` is a starved inverter that charges a cap_cmim ramp, followed by a plain inverter that restores the edge.
 
-**The restored cell was too slow for stage 3.** Four inverters in a row gave 177 ps at typical against the 80 ps target. Stage 3 uses `fine_cell`, two lightly starved inverters sharing one starving pair, at 86 ps.
+**Both ramps of the first cell ran the same way.** A rising input was timed on the N starving device twice and a falling one on the P device twice, so the loop's rising and falling delays differed by 1.4 ns at typical in the first whole-circuit run. The cell now has an inverter between its halves, so every edge ramps once on an N device and once on a P device. The cell inverts, so tap levels alternate and the sequencer decodes each stage with its parity.
 
-**Stage-2 elements were 6% slower for rising edges.** Both halves of a cell ramp the same way for a given input edge, so the restoring inverter's trip point sets a rise-fall difference. A P/N ratio of 2.5 in the stage-2 restoring inverters brought it to about 2% at typical (chain bench, 2026-12-20). The rest is left to the two-polarity latch of stage 3.
+**One starving pair for both halves fed the idle ramp.** With the halves ramping opposite ways, the idle ramp hangs on the active starving node through its own inverter, and takes charge from the ramp being timed. In the chain bench (2026-12-21) the stage-1 element came out at 3.4 ns instead of about 8 ns, with a 4% rising-falling difference per cell and a 3.4:1 spread from slow to fast. Each half now has its own pair, drawn at twice the unit's length and width for matching. The spread is 1.4:1 and the rising-falling difference under 1% per stage-1 cell.
+
+**The chain bench measured before the bias had settled.** The line pairs rest with VBN at the rail in power-down, and at slow the lines took several hundred ns to settle after EN. Edges at 100 ns showed a 1.5 ns rising-falling difference per stage-1 cell at slow that was only the drifting bias. The bench now times edges from 600 ns on.
+
+**The fine element does not track the coarse ones.** A lightly starved element of about 80 ps is limited partly by its own inverters, whose delay spreads about 2.3:1 from slow to fast against 1.4:1 for a cap_cmim ramp. Fourteen sizings were tried in the chain bench (2026-12-21): shared and separate starving pairs, 6 to 40 unit fingers, 0.5u to 3u switches. Only heavily starved wide switches tracked (1.7:1), at 240 ps. We kept one shared pair of 12 units and 1u switches, which gives 99 / 152 / 70 ps (typ / slow / fast) and stage-3 spans of 3.3 / 3.6 / 2.9 stage-2 elements. The fine element is 152 ps at slow against the 110 ps that the quantisation budget assumes, so the row stays open.
+
+**Stage-2 elements were 6% slower for rising edges.** Both halves of a first-cut cell ramped the same way for a given input edge, so the restoring inverter's trip point set a rise-fall difference. The inverting cell removes that term. What is left in stage 2 is its restoring inverters' share of a small ramp capacitor.
 
 ## Delay line and sequencer
 
-**Delay cells floated in power-down.** With the mirror off, both starving devices were off and the ramp nodes drifted to mid-rail. The delay-line bias pairs now pull VBN to VDD and VBP to VSS in power-down, so every cell rests as a plain buffer, and the diodes are switched away from those lines.
+**Delay cells floated in power-down.** With the mirror off, both starving devices were off and the ramp nodes drifted to mid-rail. The delay-line bias pairs pull VBN to the line's rail and VBP to VSS while EN is low, so every cell rests as a plain buffer. In power-down the whole line sits behind its header.
 
-**Mux nodes floated while no leg was selected.** Each mux node has a weak long-channel pull-up. The sequencer keeps every select low until its stage is decoded, so each stage runs its whole length while it is measured, and a link after the selected tap stops the rest of the stage.
+**Mux nodes floated while no leg was selected.** A mux leg is now one NMOS, and a weak PMOS restorer driven by the inverter that reads the node completes a rising edge and holds a high node. The sequencer keeps every select low until its stage is decoded.
+
+**Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
+
+**The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
 
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
-**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default.
+**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
+
+**The benches started START before the sequencer had left reset.** PD_SEQ releases 19 to 41 ns after PD falls. A line bench with PD falling at 21 ns and START at 50 ns missed START at slow (2026-12-21). Every bench now drops PD at 10 ns and raises START at 100 ns, and the datasheet asks for START at least 50 ns after PD falls.
 
 ## Stage-3 hand-off
 
-**Stage 3 read codes near its bottom.** At typical the rising stage-3 code was 4 and the falling one 12 (line bench, 2026-12-20), where one stage-2 element of remainder should give 10 or more. The stage-2 flops sample their taps directly, while the edge reaches stage 3 only after the stage-2 mux, its keeper load and two inverters, so the remainder that stage 3 sees is about half a nanosecond shorter than the one stage 2 measured. At the slow corner the calibration run ended with code_error set and no injection, and at the fast corner the ring ran 14,900 ppm fast (calibration, 2026-12-20), where stage 2 also spans only 2.15 of its elements against the 2.3 planned (chain bench). The fix the plan already names is to feed each flop through a replica of its mux leg and of the path after it; it is not built yet.
+**Stage 3 read codes near its bottom.** In the first cut the stage-2 flops sampled their taps directly, while the edge reached stage 3 only after the stage-2 mux and two inverters, so stage 3 saw about half a nanosecond less than stage 2 had measured (rising code 4 at typical, code_error at slow). Each stage is now measured through its own launch path, which holds replicas of the hand-offs that follow it: stage 1 through replicas of both hand-offs, stage 2 through the stage-2 hand-off, stage 3 through the ring closure alone.
 
 ## TIA hold
 

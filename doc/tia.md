@@ -6,7 +6,7 @@ The TIA turns the ringing current of the crystal into the clock CLK_REF. A volta
 
 The core (`tia_core`, the cell that will be drawn) is a long-channel inverter with shunt feedback R_F of 20 kOhm in rsil, drawn and simulated as eight equal segments. XI is wired straight to the core input. We tried a series switch at XI first, but at the slow corner it was the largest noise source in the whole path, so the core now leaves XI by turning off instead. The end of R_F away from the input is its own pin (FB), joined to OUT in `tia` through a switch, which lets `tia_loop` break the loop on the cell itself.
 
-Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain stage that is self-biased through rppd. The stage gain and the bias resistor set a high-pass corner at 4.4 to 6.9 MHz. Two RC low-pass sections in rppd and cap_cmim follow, together about 7 MHz. The high-pass and the low-pass together keep the noise bandwidth close to the ringing frequency, and that bandwidth is what sets the jitter. The squarer is an inverter with the gain stage's proportions followed by a latch with a weak long-channel keeper, which gives the hysteresis. A NAND forces CLK_REF low whenever the TIA is held.
+Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain stage that is self-biased through rppd. The stage gain and the bias resistor set a high-pass corner at 4.4 to 6.9 MHz. Two RC low-pass sections in rppd and cap_cmim follow, together about 7 MHz. The high-pass and the low-pass together keep the noise bandwidth close to the ringing frequency, and that bandwidth is what sets the jitter. The squarer is an inverter with the gain stage's proportions followed by a latch with a weak long-channel keeper, which gives the hysteresis. A NAND forces CLK_REF low whenever the TIA is held, and after the release until the squarer latch has been low once.
 
 | Part | Devices | Why |
 |---|---|---|
@@ -20,9 +20,11 @@ Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain s
 | Gain stage | N 8u/0.3u, P 40u/0.3u | about 0.3 mA and a gain of about 15 at 10 MHz |
 | Bias resistor | rppd 0.5u x 320u | high-pass at 4.4 to 6.9 MHz |
 | Low-pass | 2 x (rppd 0.5u x 23.5u, cap_cmim 21u x 21u) | noise bandwidth |
-| Hold timer | 4 delay_cell on bias index 0, fill and release latches | release after the START step has settled |
+| Squarer keeper | N 0.15u/4u, P 0.3u/4u | about 40 mV of hysteresis at the squarer input at slow, against about 145 mV of peak swing |
+| Hold timer | rppd 0.5u x 113u, cap_cmim 25.8u x 25.8u (1 pF), two inverters | release 33 to 54 ns after EN |
+| Output arming | AOI latch on act and s2o | the first CLK_REF edge is always one the crystal made |
 
-The whole block has 160 MOS devices (105 in `tia`, 7 in `tia_core` and 48 in the four delay cells), 11 resistors and 12 cap_cmim.
+The whole block has 88 MOS devices (81 in `tia` and 7 in `tia_core`), 12 resistors and 5 cap_cmim. The VBN and VBP pins are no longer used inside the block.
 
 ## Operation
 
@@ -34,34 +36,46 @@ The whole block has 160 MOS devices (105 in `tia`, 7 in `tia_core` and 48 in the
 | HOLD | 1 | 1 | 0 | off, dummy on | held | low |
 | RUN | 1 | 0 | 1 | off | running from XI | Pierce oscillation squared |
 
-When EN rises, the held core pulls XI to its trip point V_M while the driver pulls XO from VDD to VSS, so the crystal sees a step of VDD + V_M. The delay cells float while the mirror is off and their ramps drift by leakage, so a plain chain could hold any state at START and release too early. The hold timer therefore first fills the chain with ones, which is also the state it is left in after release. Only then does it launch a falling edge, and the hold ends when that edge leaves the fourth cell. On the typical corner this takes 76 ns from START, of which about 40 ns is the bias mirror starting up. That is longer than the 30 ns planned, and it uses about half a cycle of the start-up margin.
+When EN rises, the held core pulls XI to its trip point V_M while the driver pulls XO from VDD to VSS, so the crystal sees a step of VDD + V_M. The TIA times its own hold, because no clock exists yet. While EN is low, the inverted EN charges a 1 pF cap_cmim through about 64 kOhm of rppd. When EN rises, the node discharges, and the hold ends when it falls through the trip point of the following inverter. We chose rppd because its sheet resistance moves by only 10% over process and 170 ppm/K with temperature. rhigh would spread the hold by more than two to one over the corners. The hold is 41 ns at typ, 53 ns at slow and 33 ns at fast. The timer needs no bias and no delay cell, so it is ready as soon as the TIA's rail is.
 
 The gain stage is held by a switch from its input to its output. The squarer's first inverter has no switch of its own, because a shorted squarer would pull the held gain stage off its trip point. That offset would then decay through the high-pass after release and move the first edges. Held, the squarer input already sits at the gain stage's trip point.
 
+That also means the squarer latch can rest either way while held. If it rests high, CLK_REF would rise at the release itself, and the sequencer would count that edge as the first. This happened at every corner in the first runs, so the output gate is now driven by an arming latch instead of by act. The latch is set once act is high and s2o has been low, and it is cleared whenever act falls. It reads s2o through an inverter rather than s1o, because a slowly rising s1o set it before s2o had fallen, which let a 0.6 ns runt through at fast. With the arm, the first rising edge after the release is always a crystal edge.
+
+The keeper sets how far from the centre of the swing the squarer trips, and that distance matters more than it seems. The TIA loads the crystal to a Q of about 1,900 at slow, so the ringing decays by about 0.17% per cycle. An edge that trips at a fraction x of the amplitude moves later by about x / (2 pi f) times that decay in every cycle, and so does every period. With the first keeper (0.3u/1u) the squarer tripped at +0.74 and -0.42 of the peak swing at slow, and every period after the settling was 20 ps (rising) and 45 ps (falling) longer than the crystal's. The keeper is now 0.15u/4u, which brings both errors to a few ps. Its hysteresis of about 40 mV at slow is still about 70 times the rms noise at the squarer input there (0.56 mV).
+
 ## Results
 
-All figures are from the schematic with estimated wire loads, run on 2026-12-20.
+All figures are from the schematic with estimated wire loads, run on 2026-12-21. tia_step runs with trapezoidal integration at a 200 ps maximum step, like every bench with the crystal.
 
 | Bench | Figure | typ | slow | fast |
 |---|---|---|---|---|
 | tia_loop | pm_deg | 83.6 | 85.5 | 83.9 |
 | tia_loop | ugf_mhz | 19.9 | 19.9 | 18.6 |
-| tia_noise | jitter_ps | 75.1 | 81.3 | 78.7 |
-| tia_noise | ringing_pull_ppm | 84.6 | 100.5 | 101.2 |
+| tia_noise | jitter_ps | 76.2 | 81.7 | 79.9 |
+| tia_noise | ringing_pull_ppm | 105.1 | 99.5 | 137.2 |
 | tia_noise | vm_v | 0.575 | 0.509 | 0.658 |
-| tia_noise | input-referred noise (nA rms) | 5.27 | 5.11 | 6.15 |
-| tia_noise | TIA and mirror current (mA) | 1.52 | 0.55 | 2.75 |
-| tia_step | hold_ns | 75.7 | not run | not run |
-| tia_step | period_error_ppm, edges 3 to 8 | 37.6 | not run | not run |
-| tia_step | ringing_pull_ppm | 75.9 | not run | not run |
+| tia_noise | input-referred noise (nA rms) | 5.35 | 5.13 | 6.24 |
+| tia_noise | TIA current (mA) | 1.44 | 0.48 | 2.66 |
+| tia_step | hold_ns | 40.9 | 53.5 | 33.0 |
+| tia_step | clk_ref_stage1_ps (edges 5 to 6) | 1.4 | 6.1 | -0.5 |
+| tia_step | clk_ref_stage2_ps (edges 7 to 8) | 1.4 | 5.4 | -0.8 |
+| tia_step | clk_ref_stage3_rise_ps (edges 9 to 10) | 1.5 | 6.5 | -2.6 |
+| tia_step | clk_ref_stage3_fall_ps (edges 10.5 to 11.5) | 0.9 | 2.8 | 0.0 |
+| tia_step | clk_ref_min_pulse_ns | 49.2 | 46.0 | 49.0 |
+| tia_step | ringing_pull_ppm | 75.7 | 98.9 | 90.8 |
+| tia_step | hold_step_ua | -17.2 | -5.0 | -30.3 |
 
 The jitter is an estimate from .noise at the calibrating operating point, because ngspice has no periodic noise analysis. The squarer-input noise is integrated from 10 kHz to 2 GHz and referred to the input through the transimpedance at 10.006 MHz. The ringing current comes from the step of each corner, (VDD + V_M) sqrt(Cm/Lm). The bench also checks that rsil makes thermal noise in .noise: the eight segments alone give 0.9999 of 4kTR.
 
-In tia_step, every CLK_REF period from the third rising edge on lies within 8 ps of the crystal's zero-crossing period. The ringing pull from the transient (75.9 ppm) includes about -20 ppm of trapezoidal error at the 250 ps step, so it agrees with the 84.6 ppm from the .ac load impedance. With HOLD asserted, CLK_REF stays below 1 mV and the supply current moves by 16 uA out of 1.5 mA.
+tia_step counts CLK_REF rising edges from the release, as the sequencer does, and takes the first falling edge after rising edge k as edge k.5. Each period is compared with the motional current's zero-crossing period over the same cycle. The edges are paired with the zero crossings of the same direction, counting on from the last crossing before the first edge. Only the first two periods after the release are off by more than 20 ps (at slow, -1.5 ns and -28 ps on rising edges, +0.7 ns and -35 ps on falling edges). From the third period on, every period lies within 17 ps at every corner and within 7 ps from the fourth. The stage-3 periods therefore have about six cycles of margin. clk_ref_min_pulse_ns is the shortest high or low time over the twelve edges, which shows that no runt pulse reaches CLK_REF.
+
+The ringing pull from the transient includes about -13 ppm of trapezoidal error at the 200 ps step. With HOLD asserted after the twelfth edge, CLK_REF stays below 1.4 mV and the supply current moves by at most 31 uA.
 
 ## Open points
 
-- The power-down current of the TIA at the fast corner was 0.45 uA in a hand run, against a share of 0.4 uA. Most of what remains is leakage from OUT (held at VDD by the core PMOS) through the off switches towards XI, plus the core footer.
-- RUN mode is wired but has not been simulated.
-- tia_step has only been run at typ. The bias for its hold timer comes from bias_mirror, and the step bench takes about 70 s of CPU time.
+- The power-down current of the TIA at the fast corner was 0.45 uA in a hand run, against a share of 0.4 uA. Most of what remains is leakage from OUT (held at VDD by the core PMOS) through the off switches towards XI, plus the core footer. The hold timer adds no leakage path, because its resistor only connects the EN inverter and the timing capacitor.
+- RUN mode is wired but has not been simulated. The arming latch is cleared by HOLD and set again on the first low of s2o in RUN.
+- The ringing pull from tia_noise reads 105 ppm at typ and 137 ppm at fast, against 85 and 101 ppm in the first cut, although nothing on the XI side has changed. The transient in tia_step gives 89 and 104 ppm after its trapezoidal error is added back. This is not yet explained, and the 137 ppm at fast is close to the 150 ppm budgeted for the pull.
+- tia_step drives XO with an ideal 100 Ohm step. In the whole circuit the injection driver makes that step, and its settling after the release is not covered here.
 - The loop bench copies the loads of `tia` (R_F switch, select switch, coupling capacitor, gain stage), so it has to follow any change to those sizes.
