@@ -3,6 +3,7 @@ Design review
 
 Two readings of the plan before design work, each with only the specification,
 the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
+A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
 Each row names the run or test that covers the case in this project, or says
 plainly that none does yet.
 
@@ -31,8 +32,9 @@ plainly that none does yet.
      - critical
      - One shared starving pair per cell, inner node loaded like the tap, stage 3
        latched on both edges and the mean code used.
-     - ``line`` prints ``rise_fall_ppm`` and ``inj_error_ppm`` in ten mismatch
-       samples at every corner.
+     - ``line`` prints ``rise_fall_ppm``, both stage-3 codes and
+       ``inj_error_ppm``; the ten mismatch samples at every corner are in
+       ``make mc``, not in CI, and none has been run yet.
    * - R3
      - A stage hand-off leaves the next stage too little time, its code is 0.
      - critical
@@ -46,11 +48,12 @@ plainly that none does yet.
      - Launch and sample edges made from IN inside ``delay_line``; the launch path
        holds replicas of the stage-3 clock driver, fine mux leg, ring inverter and
        half element.
-     - ``calibration`` at every corner through ``inj_error_ppm`` (+87 ppm at
-       typical). The flops still sample their taps directly, without the replica
-       of the mux leg and the path into the next stage, and at slow a stage-3 code
-       falls out of range for it; the check with codes held (ring period against
-       the latched one within 50 ps) is not built yet.
+     - ``calibration`` at every corner through ``inj_error_ppm`` and
+       ``inj_vs_latched_ps`` (CLK_INJ over injection cycles 2 to 12 against the
+       loop delay that stage 3 latched). Each stage is now measured through a
+       launch path with replicas of the hand-offs after it (F2). The check with
+       codes held (ring period against the latched one within 50 ps) is not
+       built yet.
    * - R5
      - A current-limited Pierce core settles with 2 Lm / Rm whatever its gain.
      - critical
@@ -62,9 +65,11 @@ plainly that none does yet.
      - critical
      - Core and gain stage held and released together, high-pass at 4 MHz or
        above.
-     - ``calibration`` holds ``clk_ref_error_ps`` (CLK_REF period over edges 3
-       to 8 against the crystal's zero-crossing period) to 20 ps and
-       ``enable_cycles`` to 16 at every corner; ``top`` prints both.
+     - ``calibration`` holds the CLK_REF periods that stage 3 latches
+       (``clk_ref_stage3_rise_ps``, ``clk_ref_stage3_fall_ps``) to 20 ps of the
+       crystal's zero-crossing period and ``enable_cycles`` to 16 at every
+       corner; ``tia_step`` holds the same periods on the TIA alone; ``top``
+       prints them.
    * - R7
      - TIA input impedance pulls the ringing by up to 485 ppm.
      - major
@@ -93,14 +98,18 @@ plainly that none does yet.
      - Two coarse cells give too short a TIA hold.
      - minor
      - Four coarse cells.
-     - ``tia_step`` prints ``hold_ns`` (51 ns at typical, 2026-12-20).
+     - The hold is now timed by an rppd and cap_cmim delay, not by delay
+       cells. ``tia_step`` holds ``hold_ns`` between 30 and 60 ns at every
+       corner (41 / 54 / 33 ns at typ / slow / fast, 2026-12-21).
    * - R12
      - Turning the TIA off at Close moves VDD between latch and ring.
      - major
      - TIA held and biased until READY, 0.5 Ohm in each rail of every bench.
-     - ``calibration`` through ``inj_error_ppm`` over the first injection
-       cycles at every corner; the separate CLK_INJ period over cycles 13 to 23
-       is not printed yet.
+     - ``calibration`` at every corner holds ``inj_vs_latched_ps`` (CLK_INJ
+       over injection cycles 2 to 12 against the latched loop delay) to 100 ps
+       and ``rail_shift_uv`` (the line's switched rail over the same cycles
+       against the stage-3 latch) to 100 uV; ``top`` prints both over cycles 13
+       to 23, but is not in CI.
    * - R13
      - A lumped rsil hides the distributed lag of R_F.
      - major
@@ -119,9 +128,9 @@ plainly that none does yet.
      - A half element switched in when the code sum is even, so the loop sits at
        the mean position plus half an element and the error stays within half an
        element.
-     - ``half_step`` measures the half element against a fine element (0.48 at
-       typical and fast, 2026-12-20); ``line`` and ``top`` through
-       ``inj_error_ppm``, one residue per run.
+     - ``half_step`` holds the half element between 0.35 and 0.65 of a fine
+       element at every corner; ``line`` and ``top`` through ``inj_error_ppm``,
+       one residue per run. The sweep over one fine element is not run yet.
    * - S3
      - The mismatch row runs the line without the TIA, crystal and driver.
      - major
@@ -142,4 +151,105 @@ plainly that none does yet.
      - major
      - START latched asynchronously in the sequencer and cleared only by PD.
      - ``calibration`` and ``top`` run with a 20 ns START pulse; the logic
-       bench checks START pulses and START inside PD.
+       bench checks START pulses and START inside PD, and the reset test checks
+       40 power-ups from random flop states.
+   * - F1
+     - The whole-circuit run is not in CI: about 2,900 instances and 385,000
+       iterations took 2 h 26 min at typical.
+     - critical
+     - A leaner delay line (one bank of 28 samplers shared by the stages,
+       mux legs without select inverters, connect modules at the sequencer's
+       static pins): 1,838 instances with fixtures, 1,559 in the line.
+     - Not closed. ``top`` still takes hours and stays in ``make tt`` and
+       ``make corners``; CI runs ``calibration``. The instance counts miss the
+       plan's 1,600 and 1,250 (signoff/pending).
+   * - F2
+     - Stage 2 decides on its taps without the hand-off into stage 3, so stage
+       3 reads low codes and falls out of range at slow.
+     - critical
+     - Each stage is measured through its own launch path, which holds
+       replicas of the hand-offs after it.
+     - ``calibration`` at slow through ``decoded``; ``line`` prints every
+       stage code (make mc).
+   * - F3
+     - Stage 2 spans only 2.15 stage-1 elements at fast.
+     - critical
+     - Stages 1 and 2 use the same inverting cell, scaled by the ramp
+       capacitor only.
+     - ``chain`` holds ``stage2_span`` and ``stage3_span`` to at least 2.3
+       and ``stage1_span`` to 115 ns at every corner; the crossings record
+       covers them too.
+   * - F4
+     - Benches in the configuration that no row uses never run in CI.
+     - major
+     - Every bench kept has project rows (xtal, tia_step, chain, half_step,
+       driver, mirror, power_up, pd_blocks, pd_release); seq_smoke is dropped.
+     - CI's spec report.
+   * - F5
+     - Power-down current 16.3 uA at fast against 2 uA.
+     - critical
+     - PMOS headers on the line, the TIA and the sequencer, sized from their
+       leakage shares; PD forces the clamps.
+     - ``pd`` at fast: 1.15 uA (2026-12-21); ``pd_blocks`` holds the always-on
+       share.
+   * - F6
+     - The mirror was not cascoded.
+     - major
+     - Cascoded on both the N and the P side.
+     - ``mirror`` holds the mirror's own share of each starving current's
+       change for 100 mV of VDD under 4,000 ppm at every corner.
+   * - F7
+     - calibration and top are separate copies of one deck.
+     - minor
+     - Both decks include benches/whole_circuit.inc and differ only in their
+       stop time and file names.
+     - Read in the two decks.
+   * - F8
+     - The TIA's baseline is still settling when stage 3 latches.
+     - critical
+     - Two more blanked CLK_REF edges, a weaker squarer keeper and an arming
+       latch on CLK_REF.
+     - ``tia_step`` and ``calibration`` hold the periods stage 3 latches to
+       20 ps at every corner.
+   * - F9
+     - xtrtol=2 moved the top result by one fine element.
+     - critical
+     - G1's fix, and one numerical setting for every bench (the default
+       trtol with d_cosim).
+     - none yet: the sweep of ``line`` over one fine element in 10 ps steps
+       is not run (signoff/pending).
+   * - G1
+     - Non-inverting elements time rising and falling edges on different
+       starving devices.
+     - critical
+     - Inverting coarse cells whose two ramps run opposite ways, each half
+       with its own starving pair; stage 3 raises code_error on a saturated
+       code on either edge.
+     - ``chain`` prints rising and falling delays of every element type at
+       every corner; the logic bench checks the saturation error.
+   * - G2
+     - With the clamps driven from PD alone, the pins float between PD and
+       START.
+     - major
+     - PD forces the clamps in power-down and the sequencer holds them until
+       START.
+     - ``pd_release`` at fast: XI 0.29 mV and XO 0.17 mV below VDD at START
+       after 30 us, ringing 1.18 uA (2026-12-21).
+   * - G3
+     - A header small enough in drop leaks too much, and VBP was referred to
+       ungated VDD.
+     - major
+     - Headers sized from leakage; the line's mirror pairs sit on the line's
+       rail.
+     - ``pd`` at fast; ``calibration`` holds ``rail_shift_uv`` to 100 uV;
+       ``power_up`` holds the header's sensitivity.
+   * - G4
+     - The top budget did not follow from the measured rates.
+     - critical
+     - Budgets from measured rates; every deck prints its cost.
+     - Not met: see F1. The README's cost table gives the measured runs.
+   * - G5
+     - The line bench must run to three ring loops.
+     - critical
+     - ``line`` runs 1.8 us, to about five loops after ring closure.
+     - ``line`` prints its iterations and CPU (make mc).

@@ -4,20 +4,19 @@
 `default_nettype none
 
 // ivlng keeps each port in one 32-bit word and hangs on a wider port, so dout is split into ports
-// of at most 32 bits, taken in declaration order. d_cosim hands the first bit of a port to its
+// of at most 32 bits, taken in declaration order. With 215 outputs in seven ports ngspice failed
+// to load the model (a realloc of -2 GB), so the inverted selects sel_n and mid_n are left out
+// here and made by XSPICE inverters in the connect modules. d_cosim hands the first bit of a port to its
 // MSB, so the ranges ascend and SPICE bit k lands on index k.
 module sequencer_cosim (
     input  wire [0:31] din,
     output wire [0:31] dout_0,
     output wire [0:31] dout_1,
     output wire [0:31] dout_2,
-    output wire [0:31] dout_3,
-    output wire [0:31] dout_4,
-    output wire [0:31] dout_5,
-    output wire [0:22] dout_6
+    output wire [0:26] dout_3
 );
 
-    localparam int OUTPUTS = 215;
+    localparam int OUTPUTS = 123;
 
     // Outputs leaving through a kit inverter, which the wrapper inverts back
     localparam logic [OUTPUTS-1:0] INVERTED = OUTPUTS'({7'h7f, 13'h0, 10'h3ff});
@@ -73,10 +72,10 @@ module sequencer_cosim (
         .pierce_hold(dout[28]),
         .ready      (dout[29]),
         .sel        (dout[101:30]),
-        .sel_n      (dout[173:102]),
-        .mid        (dout[193:174]),
-        .mid_n      (dout[213:194]),
-        .code_error (dout[214])
+        .sel_n      (),
+        .mid        (dout[121:102]),
+        .mid_n      (),
+        .code_error (dout[122])
     );
 
 endmodule

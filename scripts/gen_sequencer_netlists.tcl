@@ -17,10 +17,14 @@ set inputs [concat CLK_REF CLK_INJ START PD [range Q 28]]
 set timed1 {BIAS_EN TIA_EN TIA_HOLD TIA_RUN LINE_EN GATE RING FALL HALF SAMPLE}
 set static1 [concat [range BANK 3] [range BANK_N 3] [range LAUNCH 3] [range LAUNCH_N 3] POL]
 set timed2 {DRV_EN STEP CLAMP PIERCE_EN LOADS PIERCE_HOLD READY}
-set static2 [concat [range SEL 72] [range SEL_N 72] [range MID 20] [range MID_N 20] CODE_ERROR]
+set static2 [concat [range SEL 72] [range MID 20] CODE_ERROR]
 set outputs [concat $timed1 $static1 $timed2 $static2]
+
+# inverted selects, made in the connect modules from SEL and MID
+set inverted [concat [range SEL 72] [range MID 20]]
 set timed [concat $timed1 $timed2]
-set ports [concat VDD VSS $inputs $outputs]
+set pins [concat $timed1 $static1 $timed2 [range SEL 72] [range SEL_N 72] [range MID 20] [range MID_N 20] CODE_ERROR]
+set ports [concat VDD VSS $inputs $pins]
 
 # SPICE continuation lines of at most about 100 characters
 proc wrapped {first words} {
@@ -91,6 +95,22 @@ foreach name $outputs {
     if {$name ni $timed} {
         append text "Rout_[string tolower $name] a_[string tolower $name] $name 3.6k\n"
     }
+}
+append text {
+* Inverted selects: an XSPICE inverter on each select and a connect module of its own
+.model sequencer_inv d_inverter rise_delay=1n fall_delay=1n
+}
+foreach name $inverted {
+    set low [string tolower $name]
+    set complement [string map {SEL SEL_N MID MID_N} $name]
+    set lowComplement [string tolower $complement]
+    append text "Ainv_$low d_$low d_$lowComplement sequencer_inv\n"
+}
+append text [wrapped "Ainv_bridge \[" [prefixed d_ [lmap name $inverted {string map {SEL SEL_N MID MID_N} $name}]]] \n
+append text [wrapped "+ \] \[" [prefixed a_ [lmap name $inverted {string map {SEL SEL_N MID MID_N} $name}]]] " \]\n+ sequencer_dac\n"
+foreach name $inverted {
+    set complement [string map {SEL SEL_N MID MID_N} $name]
+    append text "Rout_[string tolower $complement] a_[string tolower $complement] $complement 3.6k\n"
 }
 append text "\n.ends sequencer_cosim\n"
 write_file sequencer_cosim.inc $text

@@ -28,6 +28,8 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
 
+**ngspice would not load a d_cosim model with 215 outputs.** With the inverted tap selects added as sequencer outputs, split into seven ports of at most 32 bits, ngspice stopped while reading the circuit with "realloc: can't allocate -2147483648 bytes", at every corner, after a first run at typical had gone through. The d_cosim model now keeps its 123 outputs in four ports, and the connect modules make SEL_N and MID_N from SEL and MID with XSPICE inverters, which cost no transistors. The RTL and the synthesised gates still drive both polarities.
+
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
 **Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
