@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: build tt corners mc crossings logic flow test signoff clean
 
-build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp
+build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build
@@ -20,6 +20,9 @@ build/sequencer_cells.sp: rtl/sequencer.sv scripts/synth_sequencer.tcl
 
 spice/delay_line.sp: scripts/gen_delay_line.tcl
 	tclsh scripts/gen_delay_line.tcl > $@
+
+benches/sequencer_cosim.inc benches/sequencer_top.inc benches/sequencer_gates_top.inc &: scripts/gen_sequencer_netlists.tcl
+	tclsh scripts/gen_sequencer_netlists.tcl
 
 # whole circuit at typical, then at the slow and fast corners
 tt: build

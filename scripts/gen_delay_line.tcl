@@ -60,7 +60,7 @@ puts "Xdrv_replica VDD VSS launch_n launch_driven dl_clkdrv"
 puts "Xclock_load VDD VSS launch_driven dl_clkload"
 puts "Xleg_replica3 VDD VSS launch_driven replica_mux3 VDD VSS dl_leg"
 puts "Xidle_replica3 VDD VSS replica_mux3 dl_legload legs=27"
-puts "Xkeep_replica3 VDD VSS replica_mux3 replica_ring dl_restorer"
+puts "Xkeep_replica3 VDD VSS replica_mux3 replica_ring dl_keeper"
 puts "Cw_replica_mux3 replica_mux3 VSS 15f"
 puts "Xinv_replica VDD VSS replica_mux3 replica_ring dl_ringinv"
 puts "Xhalf_replica VDD VSS VBN2 VBP2 replica_ring path3 VSS VDD dl_half"
@@ -70,13 +70,13 @@ puts "* stage-2 and stage-1 launch paths add replicas of the hand-off into the n
 puts "* stage, so each stage decides on its tap as the next stage will see it"
 puts "Xleg_replica2 VDD VSS path3 replica_mux2 VDD VSS dl_leg"
 puts "Xidle_replica2 VDD VSS replica_mux2 dl_legload legs=23"
-puts "Xkeep_replica2 VDD VSS replica_mux2 replica_out2 dl_restorer"
+puts "Xkeep_replica2 VDD VSS replica_mux2 replica_out2 dl_keeper"
 puts "Cw_replica_mux2 replica_mux2 VSS 15f"
 puts "Xout_replica2 VDD VSS replica_mux2 replica_out2 dl_inv"
 puts "Xpol_replica VDD VSS replica_out2 VDD path2 dl_xor2"
 puts "Xleg_replica1 VDD VSS path2 replica_mux1 VDD VSS dl_leg"
 puts "Xidle_replica1 VDD VSS replica_mux1 dl_legload legs=19"
-puts "Xkeep_replica1 VDD VSS replica_mux1 replica_out1 dl_restorer"
+puts "Xkeep_replica1 VDD VSS replica_mux1 replica_out1 dl_keeper"
 puts "Cw_replica_mux1 replica_mux1 VSS 15f"
 puts "Xout_replica1 VDD VSS replica_mux1 replica_out1 dl_inv"
 puts "Xbuf_replica1 VDD VSS replica_out1 path1 dl_inv"
@@ -107,19 +107,19 @@ foreach stage $stages {
     }
     puts "Cw_mux$s mux$s VSS 15f"
     if {$s == 1} {
-        puts "Xkeep_mux1 VDD VSS mux1 mux_n1 dl_restorer"
+        puts "Xkeep_mux1 VDD VSS mux1 mux_n1 dl_keeper"
         puts "Xmux_out1 VDD VSS mux1 mux_n1 dl_inv"
         puts "Xmux_buf1 VDD VSS mux_n1 stage_in2 dl_inv"
         set previous stage_in2
     } elseif {$s == 2} {
         puts "* POL sets the hand-off's polarity so that the ring closes with an odd number"
         puts "* of inversions whatever the parity of the two coarse codes"
-        puts "Xkeep_mux2 VDD VSS mux2 mux_n2 dl_restorer"
+        puts "Xkeep_mux2 VDD VSS mux2 mux_n2 dl_keeper"
         puts "Xmux_out2 VDD VSS mux2 mux_n2 dl_inv"
         puts "Xpol VDD VSS mux_n2 POL stage_in3 dl_xor2"
         set previous stage_in3
     } else {
-        puts "Xkeep_mux3 VDD VSS mux3 ring_3 dl_restorer"
+        puts "Xkeep_mux3 VDD VSS mux3 ring_3 dl_keeper"
     }
     puts ""
 }
@@ -142,7 +142,7 @@ for {set j 0} {$j < $mids} {incr j} {
     puts "Xleg_mid$j VDD VSS tap$j mid MID$j MID_N$j dl_leg"
 }
 puts "Cw_mid mid VSS 15f"
-puts "Xkeep_mid VDD VSS mid mid_b dl_restorer"
+puts "Xkeep_mid VDD VSS mid mid_b dl_keeper"
 puts "Xmid_out VDD VSS mid mid_b dl_inv"
 puts ""
 
@@ -168,11 +168,13 @@ XMN Y VSS idle VSS sg13_lv_nmos w=0.5u l=0.13u m={legs} as=0.17p ad=0.17p ps=1.6
 XMP Y VDD idle VDD sg13_lv_pmos w=1u l=0.13u m={legs} as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dl_legload
 
-* weak keeper, driven by the inverter that reads the node, so a mux node holds a high level
-* while no leg is selected
-.subckt dl_restorer VDD VSS Y YB
+* weak keeper, driven by the inverter that reads the node. A mux node holds either level while
+* no leg is selected; with a pull-up alone a low node leaked up to mid-rail at the fast corner and
+* flipped regeneratively, which stopped the line bench on its time step.
+.subckt dl_keeper VDD VSS Y YB
 XMP Y YB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends dl_restorer
+XMN Y YB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends dl_keeper
 
 .subckt dl_inv VDD VSS A Y
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -54,12 +54,15 @@ XCPB PCAS VDD cap_cmim w=5u l=5u
 * where an uncascoded starving device needs it. EN low parts the diodes from the
 * lines, which go to VDD (VBN) and VSS (VBP)
 .subckt bias_pair_line VDD VSS EN ENB NGATE NCAS PCAS VBN VBP
-XMNC na NGATE VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNK pdiode NCAS na VSS sg13_lv_nmos w=16u l=1u ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
-XMPD pdiode pdiode VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPC pa pdiode VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPK ndiode PCAS pa VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
-XMND ndiode ndiode VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each branch runs at four times IREF (m=4). A stage's starving gates load its lines with 3 to
+* 6 pF, and at one IREF the lines were still settling, by 5% of the stage-1 element, when stage 2
+* was measured (line bench, typ, 2026-12-21).
+XMNC na NGATE VSS VSS sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNK pdiode NCAS na VSS sg13_lv_nmos w=16u l=1u m=4 ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
+XMPD pdiode pdiode VDD VDD sg13_lv_pmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC pa pdiode VDD VDD sg13_lv_pmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPK ndiode PCAS pa VDD sg13_lv_pmos w=16u l=0.5u m=4 ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
+XMND ndiode ndiode VSS VSS sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * diodes to lines
 XMTPN pdiode EN VBP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -129,4 +129,17 @@ Every row missed at a crossing, with its figure:
 - TIA rms edge jitter (tia_noise): 95.2 ps at fast_hot_low and 91.2 ps at slow_hot, against at most 90 ps.
 - Always-on leakage (pd_blocks): not judged at slow_rc_best, where the figure of 0.00101 uA is far inside the 1.2 uA limit.
 
-No bench stopped or failed to converge in its transient. The operating points of mirror and half_step at slow_rc_best fell back to a transient start, as noted above. None of these blocks has been mended here.
+No bench stopped or failed to converge in its transient. The operating points of mirror and half_step at slow_rc_best fell back to a transient start, as noted above.
+
+## Mends after the record
+
+The two span misses were mended by larger ramp capacitors, 7.1 um instead of 6.9 um on a side in stage 1 and 2.3 um instead of 2.1 um in stage 2. The chain bench then gave, on 2026-12-21 (runs lead-chain-* and lead-chainx-*):
+
+| Figure | typ | slow | fast | fast_hot_low | fast_rc_worst |
+|---|---|---|---|---|---|
+| Stage 1 span (ns) | 155.1 | 186.3 | 135.0 | 118.1 | 164.6 |
+| Stage 2 span (stage-1 elements) | 2.87 | 3.46 | 2.63 | 3.19 | 2.42 |
+| Stage 3 span (stage-2 elements) | 2.99 | 3.16 | 2.64 | 3.66 | 2.35 |
+| Fine element (ps) | 99.2 | 151.6 | 69.7 | 102.9 | 69.7 |
+
+Every span row is now met at these corners. The other crossings were not rerun on the larger capacitors. The fine element and the TIA's jitter at 1.08 V and 85 C are not mended and stand in signoff/pending.

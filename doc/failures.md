@@ -24,6 +24,10 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **Mux nodes floated while no leg was selected.** A mux leg is now one NMOS, and a weak PMOS restorer driven by the inverter that reads the node completes a rising edge and holds a high node. The sequencer keeps every select low until its stage is decoded.
 
+**An unselected mux node drifted up and flipped.** The first keeper was a pull-up alone. A mux node resting low leaked up to mid-rail at the fast corner, and the inverter and keeper then flipped it regeneratively, which stopped the line bench and the calibration bench on "Timestep too small" at about 212 ns (fast, 2026-12-21). The keeper now holds either level, with a weak NMOS beside the PMOS.
+
+**The bias lines were still settling when stage 2 was measured.** A stage's starving gates load its bias lines with 3 to 6 pF, and with the mirror's pairs at one IREF the stage-1 element was 5% longer during stage 2's measurement than during stage 1's (line bench, typ, 2026-12-21). Stage 2 then saw half a stage-1 element less than it should, read code 5 instead of about 12, and stage 3 fell out of range. The line pairs now run at four times IREF.
+
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
