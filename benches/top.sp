@@ -4,6 +4,7 @@ Whole macro with the crystal, START to the end of injection
 
 .control
 set num_threads=1
+set wr_vecnames
 save i(Vim) v(XI) v(XO) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(READY) v(xdut.code_error) v(START) v(xdut.ring) v(xdut.vdd_line)
 tran 100p 12.2u 0 200p uic
 rusage totiter tranpoints traniter trantime

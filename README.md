@@ -6,12 +6,12 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
             VDD   VDRV   IREF                          START  PD
              |     |      |                              |     |
         +----+-----+------+------------------------------+-----+----+
-        |        bias_mirror --vbias--> delay_line, pierce_core      |
+        |  power_control: headers, reset   bias_mirror --> line, pierce|
         |                                                            |
   XI ---+------- tia: core -> gain stage -> squarer --CLK_REF--+     |
         |                                          CLK_OUT <---+     |
-        |          delay_line: 3 stages, flops, muxes, ring, XOR     |
-        |             ^ CLK_REF            | Q[71:0]   | CLK_INJ     |
+        |   delay_line: 3 stages, sampler bank, muxes, ring, XOR     |
+        |             ^ CLK_REF            | Q[27:0]   | CLK_INJ     |
         |             |          sequencer (SystemVerilog)           |
         |             |           decoders, switch control, timer    |
   XI,XO +--- injection_driver (on VDRV): antiphase drive, step, clamp|
@@ -19,32 +19,7 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
         +------------------------------------------------------------+
 ```
 
-## Results
-
-Every figure below is from the schematic (no layout exists yet) with estimated wire loads, run with `signoff sim` or `signoff run` on 2026-12-20. The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`.
-
-| Figure | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Injection error over the first 13 injection cycles, whole circuit (ppm) | within 2000 | +87 | no injection (code error) | +14,927 | calibration |
-| START to injection enable (crystal cycles) | at most 16 | 10.8 | no injection | 9.7 | calibration |
-| Motional ringing after the START step (uA) | at least 0.9 | 1.57 | 1.39 | 1.70 | calibration |
-| Ringing frequency against series resonance (ppm) | within 200 | +69 | +83 | +85 | calibration |
-| CLK_REF period over edges 3 to 8 against the crystal's zero-crossing period (ps) | within 20 | -278 | -235 | -60 | calibration |
-| TIA rms edge jitter, estimated from .noise (ps) | at most 90 | 75.1 | 81.3 | 78.7 | tia_noise |
-| TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop |
-| Pierce small-signal R_neg over Rm | at least 3 | 4.04 | 4.13 | 4.06 | pierce |
-| Power-down current (uA) | at most 2 at fast | | | 16.3 (unmet) | pd |
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +1235 | not run | not run | line |
-| Motional current after 100 driven cycles, driver alone (uA) | | 181 | 170 | 188 | driver |
-| Bare crystal frequency error at the benches' step (ppm) | within 20 | -13.2 | -13.2 | -13.2 | xtal |
-| Delay elements, stage 1 / 2 / 3 | | 8.14 ns / 851 ps / 86 ps | | | chain |
-| Sequencer bench, failed checks of 2,343,318 | 0 | 0 | | | logic (Icarus) |
-| Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
-| Sequencer setup / hold slack, 5% derate (ns) | at least 0 | | 65.3 / 0.364 | 67.9 / 0.125 | flow (kit's slow and fast Liberty) |
-| Sequencer routing violations | 0 | 0 | | | flow |
-
-The calibration figures come from runs on the netlists of commit 1da8af6 (trapezoidal integration, before KLU was added) on 2026-12-20. The line figure comes from one run at typical on commit 90eda26 with Gear integration (the bench now uses trapezoidal integration and KLU). The whole-circuit bench `top` has not completed a run, because one run takes two to three hours of CPU (see below); the `calibration` bench runs the same circuit from START into the first injection cycles. The pierce, driver and xtal figures are from the block benches of the Pierce core and the injection driver (doc/pierce.md), and the TIA figures from `signoff run` (doc/tia.md).
-
+@@RESULTS@@
 ## Getting started
 
 The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
@@ -54,7 +29,7 @@ make tt      # whole circuit at typical, START to the end of injection (hours of
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with fixed-seed mismatch at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet. The CI sign-off takes about an hour on 8 cores, most of it the calibration bench at the three corners.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with fixed-seed mismatch at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Repository
 
@@ -62,8 +37,8 @@ make test    # Tcl measurement tests, ending with 'N passed, N failed'
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; `delay_line.sp` is generated by `scripts/gen_delay_line.tcl` |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches and their Tcl post scripts |
-| scripts/ | Tcl measurement code, the line generator, the synthesis script |
+| benches/ | ngspice testbenches and their Tcl post scripts; the sequencer's bindings (`sequencer_*.inc`) are generated by `scripts/gen_sequencer_netlists.tcl` |
+| scripts/ | Tcl measurement code, the netlist generators, the synthesis and flow scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | Tcl tests of the measurement code |
 | doc/ | design notes, the design review and the failure notes |
