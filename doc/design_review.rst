@@ -159,7 +159,7 @@ plainly that none does yet.
      - critical
      - A leaner delay line (one bank of 28 samplers shared by the stages,
        mux legs without select inverters, connect modules at the sequencer's
-       static pins): 1,838 instances with fixtures, 1,559 in the line.
+       static pins): 1,845 instances with fixtures, 1,566 in the line.
      - Not closed. ``top`` still takes hours and stays in ``make tt`` and
        ``make corners``; CI runs ``calibration``. The instance counts miss the
        plan's 1,600 and 1,250 (signoff/pending).
@@ -169,8 +169,10 @@ plainly that none does yet.
      - critical
      - Each stage is measured through its own launch path, which holds
        replicas of the hand-offs after it.
-     - ``calibration`` at slow through ``decoded``; ``line`` prints every
-       stage code (make mc).
+     - ``calibration`` through ``decoded`` at every corner; ``line`` prints
+       every stage code (make mc). The line alone decoded inside every range at
+       fast (taps 11, 10 and 22, 2026-12-21); the whole circuit raised
+       code_error at typical (signoff/pending).
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
      - critical
@@ -209,8 +211,9 @@ plainly that none does yet.
      - critical
      - Two more blanked CLK_REF edges, a weaker squarer keeper and an arming
        latch on CLK_REF.
-     - ``tia_step`` and ``calibration`` hold the periods stage 3 latches to
-       20 ps at every corner.
+     - ``tia_step`` holds the periods stage 3 latches to 20 ps at every corner
+       (met on the TIA alone); ``calibration`` holds the same in the whole
+       circuit, where they were -108 and +25 ps at typical (signoff/pending).
    * - F9
      - xtrtol=2 moved the top result by one fine element.
      - critical

@@ -19,7 +19,39 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
         +------------------------------------------------------------+
 ```
 
-@@RESULTS@@
+## Results
+
+Every figure below is from the schematic (no layout exists yet) with estimated wire loads, from `signoff sim` runs on 2026-12-21 of the netlists of this commit's parents, as the Run column says. The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`.
+
+| Figure | Limit | typ | slow | fast | Bench, run |
+|---|---|---|---|---|---|
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | not completed | not completed | -11.7 | line, 2026-12-21 (fast) |
+| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | | | 11 / 10 / 22 | line, 2026-12-21 |
+| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | | | 23 / 20 | line, 2026-12-21 |
+| Delay line alone: rising against falling loop delay (ppm) | | | | +897 | line, 2026-12-21 |
+| Line's switched rail, ring against stage-3 latch (uV) | within 100 | | | +64 | line, 2026-12-21 |
+| Whole circuit into the first injection cycles: decoded | 1 | 0 (code_error) | | | calibration, 2026-12-21 |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -108.0 / +24.9 | | | calibration, 2026-12-21 |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.21 | | | calibration, 2026-12-21 |
+| Ringing frequency against series resonance (ppm) | within 200 | +72 | | | calibration, 2026-12-21 |
+| Stage-1 element, rising / falling (ns) | | 7.71 / 7.80 | 9.28 / 9.35 | 6.71 / 6.80 | chain, lead-chain-* |
+| Stage-2 element, rising / falling (ps) | | 917 / 938 | 1336 / 1347 | 698 / 783 | chain, lead-chain-* |
+| Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
+| Stage 1 span (ns) | at least 115 | 155.1 | 186.3 | 135.0 | chain, lead-chain-* |
+| Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.87 / 2.99 | 3.46 / 3.16 | 2.63 / 2.64 | chain, lead-chain-* |
+| TIA rms edge jitter, estimated from .noise (ps) | at most 90 | 76.2 | 81.7 | 79.9 | tia_noise, doc/tia.md |
+| TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop, doc/tia.md |
+| TIA alone: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.5 / 0.9 | 6.5 / 2.8 | -2.6 / 0.0 | tia_step, doc/tia.md |
+| TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.0 | tia_step, doc/tia.md |
+| Power-down current (uA) | at most 2 at fast | | | 1.12 | pd, lead-pd-fast |
+| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.17 | pd_release, lead-release-fast |
+| Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release, lead-release-fast |
+| Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal, doc/tia.md |
+| Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
+| Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
+
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration run at typical raised code_error: the CLK_REF periods in the whole circuit were up to 1.2 ns short of the crystal's in the first cycles after the TIA's release, far more than on the TIA's own bench, and stage 3 fell out of range. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+
 ## Getting started
 
 The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
@@ -45,23 +77,21 @@ make test    # Tcl measurement tests, ending with 'N passed, N failed'
 
 ## CPU time of the benches
 
-One thread, schematic, on this machine with other runs beside it.
+One thread, schematic, on this machine with other runs beside it (2026-12-21).
 
-| Bench | Simulated | CPU time |
-|---|---|---|
-| calibration | 2.5 us, whole circuit with d_cosim | 40.7 min at typical (84,425 iterations, 21,838 time points) |
-| tia_loop | .op and .ac | about 1 s |
-| tia_noise | .op, .ac and .noise | 4 to 7 s |
-| tia_step | 1.1 us | 69 s |
-| xtal | bare crystal | about 1 s |
-| pierce | .ac and short transients | 170 to 180 s |
-| driver | 10 us | 130 to 145 s |
-| chain | 560 ns | about 30 s |
-| seq_smoke | 12 us, logic only | about 300 s in its first run; a later run on a loaded machine had not finished after 30 minutes, not investigated |
-| pd | 2 us, whole macro with the sequencer's gates | about 440 s |
-| logic | Icarus, both sequencer benches | about 10 s |
-| flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | about 2.7 min |
-| line | 2.3 us, line with d_cosim | 43 min (99,102 iterations, 22,373 time points) |
-| top | 11.8 us at a 200 ps step | not completed; two to three hours by extrapolation from the calibration run |
+| Bench | Simulated | MOS instances | CPU time |
+|---|---|---|---|
+| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim | 1,678 | 33.6 min at fast (91,906 iterations, 21,796 time points); typ and slow not completed |
+| calibration | 2.8 us, whole circuit with d_cosim | 1,845 | 29.7 min at typ (72,908 iterations, 22,904 time points) |
+| top | 12.2 us, whole circuit with d_cosim | 1,845 | not run; about three hours by the rate of the line bench, against 75 minutes in the plan |
+| pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
+| pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
+| chain | 1.06 us, four elements of each stage | 108 | 1.4 min at slow (23,706 iterations) |
+| tia_step | 1.6 us | 88 in the TIA | about 71 s |
+| tia_loop, tia_noise, xtal, mirror, power_up, pd_blocks, half_step | | | under 40 s each |
+| driver | 10 us | | about 5 min |
+| pierce | .ac and short transients | | 5.5 to 8 min |
+| logic | Icarus, both sequencer benches | | about 15 s |
+| flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
 
-The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
+The macro has 1,845 MOS instances with its bench fixtures (delay_line 1,566, TIA 88, mirror 62, driver 34, Pierce core 43, power switches 14, sequencer fixtures 34), against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.

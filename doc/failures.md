@@ -50,4 +50,4 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 ## Simulation cost
 
-The whole-circuit bench does not fit CI. The delay-line bench spent 805 s of CPU on its first 1.19 us (36,338 Newton iterations, 18.5 ms each, 29% of the time points rejected), and the calibration run of the whole circuit took 40.7 minutes for 2.5 us (84,425 iterations, 28.8 ms each, typical, 2026-12-20). Profiling on short runs of the line bench showed that device evaluation of the about 2,600 PSP transistors takes 83% of the CPU time, at about 8 us per device and iteration, and that the d_cosim sequencer and its bridges cost nothing measurable; Verilator in place of Icarus changed nothing. KLU made the matrix factorisation 3.4 times faster (about 15% of the total), and trapezoidal integration needed 26% fewer iterations than Gear on the line bench, so both are used. At that rate the full whole-circuit run of 11.8 us needs two to three hours on one thread, so `top` and `line` are in `benches/long-runs.toml` (`make tt`, `make corners`, `make mc`), their rows stand in signoff/pending, and CI runs the `calibration` bench, the same circuit from START into the first injection cycles, at every corner.
+**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,845 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration run 29.7 min on 2.8 us at typical. That puts the whole 12.2 us at about three hours, and 30 line samples at about 17 hours of CPU, so `top` and `line` stay in `benches/long-runs.toml` and CI runs `calibration`. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
