@@ -48,6 +48,10 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **The hold ended before the TIA had settled.** Once the bias mirror drove the starving devices fully on in power-down, the TIA's four-cell hold timer ran fast while the bias came up, and the hold lasted 19 ns instead of about 30. In the calibration run at typical (2026-12-20, before the fix) the CLK_REF periods over edges 3 to 8 were up to 0.6 ns short of the crystal's zero-crossing period while the gain stage's baseline settled. The timer cells now carry larger timing capacitors (cside 9u), and the hold is 51 ns in tia_step at typical.
 
+## Whole circuit
+
+**The Pierce core's detector coupling fed the TIA during calibration.** The Pierce core couples XI onto its amplitude detector through 2 pF, and with the core off the detector side is tied to the rail through about 84 kOhm. The START step on XI then drove about 7 uA through that high-pass, decaying over about 170 ns, into the TIA that has to read a ringing current of about 1.2 uA. In the whole circuit at typical the CLK_REF periods were 1,167 ps short of the crystal's on the first edge after the TIA's release and still 108 ps short on the period stage 3 latched, stage 3 fell out of range, and code_error was raised (calibration, 2026-12-21); the TIA's own bench, which has no Pierce core, gave a few ps. With the Pierce core attached to that bench the same periods came out 3.4 ns to 64 ps long. A transmission gate now opens the coupling while EN is low, with its open side grounded (left floating, it stopped the pd bench at fast), and the bench with the Pierce core attached gives 3.6, 2.6 and 2.1 ps on the periods that stages 1, 2 and 3 latch (typ). Shorting the load capacitors' floating bottom plates was tried first and changed nothing.
+
 ## Simulation cost
 
 **The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,845 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration run 29.7 min on 2.8 us at typical. That puts the whole 12.2 us at about three hours, and 30 line samples at about 17 hours of CPU, so `top` and `line` stay in `benches/long-runs.toml` and CI runs `calibration`. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
