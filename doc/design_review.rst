@@ -169,10 +169,10 @@ plainly that none does yet.
      - critical
      - Each stage is measured through its own launch path, which holds
        replicas of the hand-offs after it.
-     - ``calibration`` through ``decoded`` at every corner; ``line`` prints
-       every stage code (make mc). The line alone decoded inside every range at
-       fast (taps 11, 10 and 22, 2026-12-21); the whole circuit raised
-       code_error at typical (signoff/pending).
+     - ``calibration`` through ``decoded`` at every corner (met at typ, slow
+       and fast, 2026-12-21); ``line`` prints every stage code (make mc). At
+       slow the ring still runs 1.26 ns longer than the latched loop delay
+       (signoff/pending).
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
      - critical
@@ -213,7 +213,9 @@ plainly that none does yet.
        latch on CLK_REF.
      - ``tia_step`` holds the periods stage 3 latches to 20 ps at every corner
        (met on the TIA alone); ``calibration`` holds the same in the whole
-       circuit, where they were -108 and +25 ps at typical (signoff/pending).
+       circuit. There the Pierce core's detector coupling fed the START step
+       into the TIA until it was opened while the core is off; the rising
+       period is still 38 to 88 ps short (signoff/pending).
    * - F9
      - xtrtol=2 moved the top result by one fine element.
      - critical
