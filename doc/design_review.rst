@@ -159,7 +159,7 @@ plainly that none does yet.
      - critical
      - A leaner delay line (one bank of 28 samplers shared by the stages,
        mux legs without select inverters, connect modules at the sequencer's
-       static pins): 1,845 instances with fixtures, 1,566 in the line.
+       static pins): 1,848 instances with fixtures, 1,566 in the line.
      - Not closed. ``top`` still takes hours and stays in ``make tt`` and
        ``make corners``; CI runs ``calibration``. The instance counts miss the
        plan's 1,600 and 1,250 (signoff/pending).

@@ -86,8 +86,8 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | Bench | Simulated | MOS instances | CPU time |
 |---|---|---|---|
 | line | 1.8 us, line, mirror, power switches and sequencer in d_cosim | 1,678 | 33.6 min at fast (91,906 iterations, 21,796 time points); typ and slow not completed |
-| calibration | 2.8 us, whole circuit with d_cosim | 1,845 | 37.6 min at typ (72,908 iterations, 22,904 time points) and 57.3 min at slow (122,439 iterations, 32,047 time points) in the CI run of b8dd157 |
-| top | 12.2 us, whole circuit with d_cosim | 1,845 | not run; about three hours by the rate of the line bench, against 75 minutes in the plan |
+| calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 37.6 min at typ (72,908 iterations, 22,904 time points) and 57.3 min at slow (122,439 iterations, 32,047 time points) in the CI run of b8dd157 |
+| top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; about three hours by the rate of the line bench, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
 | pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
 | chain | 1.06 us, four elements of each stage | 108 | 1.4 min at slow (23,706 iterations) |
@@ -98,4 +98,4 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | logic | Icarus, both sequencer benches | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
 
-The macro has 1,845 MOS instances with its bench fixtures (delay_line 1,566, TIA 88, mirror 62, driver 34, Pierce core 43, power switches 14, sequencer fixtures 34), against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
+The macro has 1,848 MOS instances with its bench fixtures (delay_line 1,566, TIA 88, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.

@@ -54,4 +54,4 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 ## Simulation cost
 
-**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,845 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration run 29.7 min on 2.8 us at typical. That puts the whole 12.2 us at about three hours, and 30 line samples at about 17 hours of CPU, so `top` and `line` stay in `benches/long-runs.toml` and CI runs `calibration`. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
+**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration run 29.7 min on 2.8 us at typical. That puts the whole 12.2 us at about three hours, and 30 line samples at about 17 hours of CPU, so `top` and `line` stay in `benches/long-runs.toml` and CI runs `calibration`. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
