@@ -320,7 +320,7 @@ module sequencer (
     // Each gated output below combines flops that never change together outside reset, so none
     // can glitch in operation.
     // Every select stays low until its stage is decoded, so each stage runs its whole length
-    // while it is measured. The line stops the cells past a selected tap.
+    // while it is measured. Cells past a selected tap keep toggling in the ring.
     assign bias_en  = started;
     assign tia_en   = started;
     assign clamp    = !started;

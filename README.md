@@ -54,7 +54,7 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from runs on 2026-12-21 (lead-cal2-typ, -slow, -fast) of the netlists of commit caf1dfc less one device: the NMOS that grounds the open side of the Pierce core's detector coupling was added during those runs, for the pd bench. Opening that coupling while the core is off is what those runs test; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (doc/failures.md, Whole circuit). At slow the ring runs 1.26 ns longer than the loop delay that stage 3 latched, which is the open problem of the line. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from runs on 2026-12-21 (lead-cal2-typ, -slow, -fast) of the netlists of commit caf1dfc less one device: the NMOS that grounds the open side of the Pierce core's detector coupling was added during those runs, for the pd bench. Opening that coupling while the core is off is what those runs test; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (doc/failures.md, Whole circuit). At slow the ring runs 1.26 ns longer than the loop delay that stage 3 latched. Reruns with the loop's nodes saved traced this to stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (doc/failures.md, Delay line and sequencer). That is the open problem of the line. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 

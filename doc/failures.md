@@ -28,6 +28,10 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **The bias lines were still settling when stage 2 was measured.** A stage's starving gates load its bias lines with 3 to 6 pF, and with the mirror's pairs at one IREF the stage-1 element was 5% longer during stage 2's measurement than during stage 1's (line bench, typ, 2026-12-21). Stage 2 then saw half a stage-1 element less than it should, read code 5 instead of about 12, and stage 3 fell out of range. The line pairs now run at four times IREF.
 
+**The ring runs longer than the loop that stage 3 latched, because the line's delays depend on how many edges are in flight.** At slow the ring's CLK_INJ period is 1.26 ns longer than the mean of the two CLK_REF periods stage 3 latched (calibration, lead-cal2-slow, 2026-12-21). A rerun at slow with the loop's nodes saved (dbg-slow, same netlists) put the whole difference in stage 1. Its eight cells in the loop took 81.0 to 83.6 ns while stage 3 was measured and 83.2 to 84.1 ns in the ring, while stage 2 and the hand-offs took the same time in both. While a stage is latched the line is launched on both CLK_REF edges, so an edge enters every 50 ns, and in the ring an edge enters every 100 ns. A scratch bench of twenty stage-1 cells and the mirror at slow (not kept in the project, and run with the source switches of the next paragraph) shows the same, 76.05 ns through eight cells with an edge every 50 ns against 76.88 ns with one every 100 ns. Each ramp's start kicks its stage's bias lines through the starving device's gate-drain capacitance, and the more edges are in flight the more kicks land on a ramp that is running. With 30 pF on each of the two bias lines the difference fell to 0.25 ns. This is not fixed yet. Launching one edge per crystal period, of alternating polarity as in the ring, would make the latch see the ring's activity whatever the mechanism.
+
+The same runs showed that each line pair reaches its bias lines through a minimum transmission gate that sits near mid-rail. At slow it is some 100 kOhm against 3 to 6 pF of starving gates, and in the twenty-cell bench VBN0 was still 33 mV above its final value 300 ns after EN, and within 1 mV only after about 700 ns. Moving the switches into the diodes' sources was tried (runs fix-cal-typ, -slow and -fast, 2026-12-21). VBN0 then settled within 1 mV in 300 ns, but the ring against the latched loop went from +64 / +1,258 / +108 ps to +76 / +1,086 / +323 ps (typ / slow / fast) and the injection error at fast from -864 to -2,848 ppm. We take that to be the kicks above acting on stiffer lines, which was not checked further. The switches are back where they were until the activity is matched.
+
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
@@ -36,7 +40,7 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
-**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
+**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. It was tried again on 2026-12-21 as `.options xtrtol=7`. The line bench with its 1 ns step stopped at 14 ns, at xtrtol 4 and 7. With a 200 ps step the line bench ran through at typ and slow, but the calibration run at slow stopped on "Timestep too small" at 2.10 us, and at typ it took 71,834 iterations against 72,908 with the default, while moving the injection error from -899 to -1,339 ppm. It is not a lever for this circuit. With the default, the line bench at its 1 ns step still stops on "Timestep too small" in the ring now and then: at 993 ns at typ on the committed netlists, and at 1.64 us at slow and 1.34 us in one of two mismatch samples at typ on the trial netlists with the bias switches in the diodes' sources. The calibration bench, at 200 ps, has not stopped so far. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
 
 **The benches started START before the sequencer had left reset.** PD_SEQ releases 19 to 41 ns after PD falls. A line bench with PD falling at 21 ns and START at 50 ns missed START at slow (2026-12-21). Every bench now drops PD at 10 ns and raises START at 100 ns, and the datasheet asks for START at least 50 ns after PD falls.
 
