@@ -40,7 +40,7 @@ The same runs showed that each line pair reaches its bias lines through a minimu
 
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
-**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. It was tried again on 2026-12-21 as `.options xtrtol=7`. The line bench with its 1 ns step stopped at 14 ns, at xtrtol 4 and 7. With a 200 ps step the line bench ran through at typ and slow, but the calibration run at slow stopped on "Timestep too small" at 2.10 us, and at typ it took 71,834 iterations against 72,908 with the default, while moving the injection error from -899 to -1,339 ppm. It is not a lever for this circuit. With the default, the line bench at its 1 ns step still stops on "Timestep too small" in the ring now and then: at 993 ns at typ on the committed netlists, and at 1.64 us at slow and 1.34 us in one of two mismatch samples at typ on the trial netlists with the bias switches in the diodes' sources. The calibration bench, at 200 ps, has not stopped so far. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
+**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. It was tried again on 2026-12-21 as `.options xtrtol=7`. The line bench with its 1 ns step stopped at 14 ns, at xtrtol 4 and 7. With a 200 ps step the line bench ran through at typ and slow, but the calibration run at slow stopped on "Timestep too small" at 2.10 us, and at typ it took 71,834 iterations against 72,908 with the default, while moving the injection error from -899 to -1,339 ppm. It is not a lever for this circuit. With the default, the line bench at its 1 ns step still stops on "Timestep too small" now and then: at 993 ns, during stage 3's measurement, at typ on the committed netlists, and in the ring at 1.64 us at slow and 1.34 us in one of two mismatch samples at typ on the trial netlists with the bias switches in the diodes' sources. The calibration bench, at 200 ps, has not stopped so far. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
 
 **The benches started START before the sequencer had left reset.** PD_SEQ releases 19 to 41 ns after PD falls. A line bench with PD falling at 21 ns and START at 50 ns missed START at slow (2026-12-21). Every bench now drops PD at 10 ns and raises START at 100 ns, and the datasheet asks for START at least 50 ns after PD falls.
 
