@@ -30,14 +30,14 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Delay line alone: stage-3 rising / falling top tap | 1 to 26 | | | 23 / 20 | line, 2026-12-21 |
 | Delay line alone: rising against falling loop delay (ppm) | | | | +897 | line, 2026-12-21 |
 | Line's switched rail, ring against stage-3 latch (uV) | within 100 | | | +64 | line, 2026-12-21 |
-| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, lead-cal2-* |
-| Injection error over the first injection cycles (ppm) | within 2000 | -899 | -12,109 (unmet) | -864 | calibration, lead-cal2-* |
-| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, lead-cal2-* |
-| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +64 | +1,258 (unmet) | +107.6 (unmet) | calibration, lead-cal2-* |
-| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -88.2 / +9.0 | -42.9 / +14.7 | -38.4 / +26.6 | calibration, lead-cal2-* |
-| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +62.6 | +49.9 | +75.4 | calibration, lead-cal2-* |
-| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.34 | calibration, lead-cal2-* |
-| Ringing frequency against series resonance (ppm) | within 200 | +73 | +92 | +91 | calibration, lead-cal2-* |
+| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of ae9d0f7 |
+| Injection error over the first injection cycles (ppm) | within 2000 | -833 | -14,341 (unmet) | -1,600 | calibration, CI run of ae9d0f7 |
+| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, CI run of ae9d0f7 |
+| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +63 | +1,478 (unmet) | +182 (unmet) | calibration, CI run of ae9d0f7 |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -85.7 (unmet) / +9.0 | -41.1 (unmet) / +14.7 | -38.7 (unmet) / +33.9 (unmet) | calibration, CI run of ae9d0f7 |
+| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.8 | +50.3 | +79.4 | calibration, CI run of ae9d0f7 |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.33 | calibration, CI run of ae9d0f7 |
+| Ringing frequency against series resonance (ppm) | within 200 | +73 | +92 | +91 | calibration, CI run of ae9d0f7 |
 | Stage-1 element, rising / falling (ns) | | 7.71 / 7.80 | 9.28 / 9.35 | 6.71 / 6.80 | chain, lead-chain-* |
 | Stage-2 element, rising / falling (ps) | | 917 / 938 | 1336 / 1347 | 698 / 783 | chain, lead-chain-* |
 | Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
@@ -54,7 +54,7 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from runs on 2026-12-21 (lead-cal2-typ, -slow, -fast) of the netlists of commit caf1dfc less one device: the NMOS that grounds the open side of the Pierce core's detector coupling was added during those runs, for the pd bench. Opening that coupling while the core is off is what those runs test; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (doc/failures.md, Whole circuit). At slow the ring runs 1.26 ns longer than the loop delay that stage 3 latched. Reruns with the loop's nodes saved traced this to stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (doc/failures.md, Delay line and sequencer). That is the open problem of the line. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from the clean-clone CI run of commit ae9d0f7 on 2026-12-21, whose netlists are those of this commit. Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (doc/failures.md, Whole circuit). At slow the ring runs 1.48 ns longer than the loop delay that stage 3 latched. A rerun with the loop's nodes saved put 1.2 ns of it in stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (doc/failures.md, Delay line and sequencer). That is the open problem of the line. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -86,7 +86,7 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | Bench | Simulated | MOS instances | CPU time |
 |---|---|---|---|
 | line | 1.8 us, line, mirror, power switches and sequencer in d_cosim | 1,678 | 33.6 min at fast (91,906 iterations, 21,796 time points); typ and slow not completed |
-| calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 37.6 min at typ (72,908 iterations, 22,904 time points) and 57.3 min at slow (122,439 iterations, 32,047 time points) in the CI run of b8dd157 |
+| calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 56.0 min at typ (147,196 iterations, 38,241 time points), 47.5 min at slow (122,234 iterations, 31,976 time points) and 58.6 min at fast (156,017 iterations, 40,739 time points) in the CI run of ae9d0f7 |
 | top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; about three hours by the rate of the line bench, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
 | pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
@@ -97,5 +97,7 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | pierce | .ac and short transients | | 5.5 to 8 min |
 | logic | Icarus, both sequencer benches | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
+
+A clean-clone `.ci/run` with an empty HOME took 59.6 min of wall time (3,576 s) on this 8-core machine for commit ae9d0f7 (2026-12-21), with a few short runs beside it, and ended in SIGNOFF OPEN. Its longest bench is the calibration run at fast.
 
 The macro has 1,848 MOS instances with its bench fixtures (delay_line 1,566, TIA 88, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
