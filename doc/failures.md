@@ -30,7 +30,7 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **The ring runs longer than the loop that stage 3 latched, because the line's delays depend on how many edges are in flight.** At slow the ring's CLK_INJ period is 1.48 ns longer than the mean of the two CLK_REF periods stage 3 latched (calibration, CI run of ae9d0f7, 2026-12-21). A run of the same netlists at slow with the loop's nodes saved (dbg-slow) put 1.2 ns of it in stage 1. Its eight cells in the loop took 81.0 to 83.6 ns while stage 3 was measured and 83.2 to 84.1 ns in the ring, while stage 2 and the hand-offs took the same time in both. While a stage is latched the line is launched on both CLK_REF edges, so an edge enters every 50 ns, and in the ring an edge enters every 100 ns. A scratch bench of twenty stage-1 cells and the mirror (not kept in the project) shows the same. Eight cells take 76.34 ns with an edge every 50 ns against 77.78 ns with one every 100 ns at slow, 64.81 against 64.87 ns at typ and 56.27 against 56.62 ns at fast, which follows the ring's error at the three corners. With the source switches of the next paragraph the slow figures are 76.05 and 76.88 ns. Each ramp's start kicks its stage's bias lines through the starving device's gate-drain capacitance, and the more edges are in flight the more kicks land on a ramp that is running. With those switches and 30 pF on each of the two bias lines the difference fell to 0.25 ns. Drawn as MOS capacitors (50u by 50u, two on each line) it fell to 0.17 ns, but the stage-1 delay then settled so slowly after EN that it was still 1% short 900 ns later and 0.3% short after 1.1 us, where stage 1 is measured 500 ns after EN. This is not fixed yet. Launching one edge per crystal period, of alternating polarity as in the ring, would make the latch see the ring's activity whatever the mechanism.
 
-The same runs showed that each line pair reaches its bias lines through a minimum transmission gate that sits near mid-rail. At slow it is some 100 kOhm against 3 to 6 pF of starving gates, and in the twenty-cell bench VBN0 was still 33 mV above its final value 300 ns after EN, and within 1 mV only after about 700 ns. Moving the switches into the diodes' sources was tried (runs fix-cal-typ, -slow and -fast, 2026-12-21). VBN0 then settled within 1 mV in 300 ns, but the ring against the latched loop went from +63 / +1,478 / +182 ps to +76 / +1,086 / +323 ps (typ / slow / fast) and the injection error at fast from -1,600 to -2,848 ppm. We take that to be the kicks above acting on stiffer lines, which was not checked further. The switches are back where they were until the activity is matched.
+The scratch bench also showed that each line pair reaches its bias lines through a minimum transmission gate that sits near mid-rail. At slow it is some 100 kOhm against 3 to 6 pF of starving gates, and in the twenty-cell bench VBN0 was still 33 mV above its final value 300 ns after EN, and within 1 mV only after about 700 ns. Moving the switches into the diodes' sources was tried (runs fix-cal-typ, -slow and -fast, 2026-12-21). VBN0 then settled within 1 mV in 300 ns, but the ring against the latched loop went from +63 / +1,478 / +182 ps to +76 / +1,086 / +323 ps (typ / slow / fast) and the injection error at fast from -1,600 to -2,848 ppm. We take that to be the kicks above acting on stiffer lines, which was not checked further. The switches are back where they were until the activity is matched.
 
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
