@@ -34,9 +34,9 @@ corners: build
 
 # delay line with fixed-seed mismatch at every corner
 mc: build
-	signoff sim $(LONG) line --corner typ
-	signoff sim $(LONG) line --corner slow --out build/signoff/mc-slow
-	signoff sim $(LONG) line --corner fast --out build/signoff/mc-fast
+	signoff sim $(CONFIG) line --corner typ
+	signoff sim $(CONFIG) line --corner slow --out build/signoff/mc-slow
+	signoff sim $(CONFIG) line --corner fast --out build/signoff/mc-fast
 
 # each block's shortest bench at the crossings of the specification's ranges
 # A miss does not stop the record. The target fails at the end if any run missed.

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
-set series_hz [expr {1.0 / (2 * acos(-1) * sqrt(25.3e-3 * 10e-15))}]
+set series_hz [measure::series_hz]
 set period [expr {1.0 / $series_hz}]
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
 set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) line.dat]]

@@ -4,6 +4,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_wrdata signal crossings period_error envelope worst average paired_periods
+    namespace export series_hz
 }
 
 # Tcl's own test also takes nan, inf and hex, which never belong in a waveform.
@@ -238,6 +239,17 @@ proc measure::average {times values from to} {
     }
     set area [expr {$area + ($to - $t0) * ([value_at $times $values $to] + $v0) / 2.0}]
     return [expr {$area / ($to - $from)}]
+}
+
+# Series resonance
+
+# The reference of every injection error: the series resonance of a crystal's motional arm,
+# f = 1 / (2 pi sqrt(Lm Cm)). With no arguments, the benches' crystal (Lm 25.3 mH, Cm 10 fF).
+proc measure::series_hz {{lm 25.3e-3} {cm 10e-15}} {
+    if {$lm <= 0 || $cm <= 0} {
+        error "series resonance needs a positive Lm and Cm"
+    }
+    return [expr {1.0 / (2 * acos(-1) * sqrt($lm * $cm))}]
 }
 
 # Period error

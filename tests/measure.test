@@ -270,6 +270,20 @@ test average-bad {a window outside the samples or reversed is an error} -body {
     list [catch {measure::average $times $values 0 3e-9}] [catch {measure::average $times $values 1e-9 0.5e-9}]
 } -result {1 1}
 
+# Series resonance
+
+test series-bench {the benches' crystal resonates at 10.0060 MHz (1 / 2 pi sqrt(2.53e-16 s^2))} -body {
+    format %.1f [measure::series_hz]
+} -result 10005985.5
+
+test series-quarter {a quarter of Lm Cm doubles the frequency} -body {
+    format %.6f [expr {[measure::series_hz 25.3e-3 2.5e-15] / [measure::series_hz]}]
+} -result 2.000000
+
+test series-bad {a zero or negative Lm or Cm is an error} -body {
+    list [catch {measure::series_hz 0 10e-15}] [catch {measure::series_hz 25.3e-3 -1e-15}]
+} -result {1 1}
+
 # Command line
 
 test cli-gated {rising clock edges while the gate is high} -body {
