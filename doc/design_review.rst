@@ -4,6 +4,7 @@ Design review
 Two readings of the plan before design work, each with only the specification,
 the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
 A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
+The whole-circuit runs of the reworked design gave H1.
 Each row names the run or test that covers the case in this project, or says
 plainly that none does yet.
 
@@ -33,8 +34,10 @@ plainly that none does yet.
      - One shared starving pair per cell, inner node loaded like the tap, stage 3
        latched on both edges and the mean code used.
      - ``line`` prints ``rise_fall_ppm``, both stage-3 codes and
-       ``inj_error_ppm``; the ten mismatch samples at every corner are in
-       ``make mc``, not in CI, and none has been run yet.
+       ``inj_error_ppm``; CI runs it with ten mismatch samples at every
+       corner. Without mismatch it gave -2,605 / -9,097 / +1,306 ppm of
+       rising against falling loop delay (typ / slow / fast, runs oline-typ,
+       oline-slow and oline-fast, 2026-12-21).
    * - R3
      - A stage hand-off leaves the next stage too little time, its code is 0.
      - critical
@@ -170,9 +173,9 @@ plainly that none does yet.
      - Each stage is measured through its own launch path, which holds
        replicas of the hand-offs after it.
      - ``calibration`` through ``decoded`` at every corner (met at typ, slow
-       and fast, 2026-12-21); ``line`` prints every stage code (make mc). At
-       slow the ring still runs 1.26 ns longer than the latched loop delay
-       (signoff/pending).
+       and fast, 2026-12-21); ``line`` prints every stage code. At slow the
+       ring still runs 1.48 ns longer than the latched loop delay (H1,
+       signoff/pending).
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
      - critical
@@ -257,4 +260,20 @@ plainly that none does yet.
      - The line bench must run to three ring loops.
      - critical
      - ``line`` runs 1.8 us, to about five loops after ring closure.
-     - ``line`` prints its iterations and CPU (make mc).
+     - ``line`` prints its iterations and CPU, in CI at ten mismatch samples a
+       corner.
+   * - H1
+     - The line runs faster while it is latched than while it rings, because
+       it carries twice as many edges (an edge on every CLK_REF edge against
+       one a period), and each ramp's start kicks its stage's bias lines.
+     - critical
+     - Not fixed. Launching one edge a period, alternating in polarity as in
+       the ring, brought the line at slow from -16,218 to -1,004 ppm, but
+       the leading and trailing edges then differ by 2.6% at slow and the
+       stage-3 codes fell out of range at every corner of the calibration
+       bench (failure notes, Delay line and sequencer). Stiffer bias lines
+       were tried twice before (bias switches in the diodes' sources,
+       decoupling), neither kept.
+     - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
+       and ``line`` through ``inj_error_ppm``, at every corner; all three
+       stand in signoff/pending at slow.

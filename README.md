@@ -25,11 +25,12 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 
 | Figure | Limit | typ | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | not completed | not completed | -11.7 | line, 2026-12-21 (fast) |
-| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | | | 11 / 10 / 22 | line, 2026-12-21 |
-| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | | | 23 / 20 | line, 2026-12-21 |
-| Delay line alone: rising against falling loop delay (ppm) | | | | +897 | line, 2026-12-21 |
-| Line's switched rail, ring against stage-3 latch (uV) | within 100 | | | +64 | line, 2026-12-21 |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +342 | -16,218 (unmet) | +16 | line, runs oline-typ, -slow, -fast |
+| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 25 | 7 / 8 / 6 | 11 / 10 / 22 | line, runs oline-* |
+| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 25 / 24 | 2 / 9 | 23 / 20 | line, runs oline-* |
+| Delay line alone: rising against falling loop delay (ppm) | | -2,605 | -9,097 | +1,306 | line, runs oline-* |
+| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +40 | +64 | line, runs oline-* |
+| Injection error, delay line with mismatch, ten samples a corner (ppm) | within 2000 | see below | | | line, CI |
 | Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of ae9d0f7 |
 | Injection error over the first injection cycles (ppm) | within 2000 | -833 | -14,341 (unmet) | -1,600 | calibration, CI run of ae9d0f7 |
 | START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, CI run of ae9d0f7 |
@@ -54,7 +55,7 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about three hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from the clean-clone CI run of commit ae9d0f7 on 2026-12-21, whose netlists are those of this commit. Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (doc/failures.md, Whole circuit). At slow the ring runs 1.48 ns longer than the loop delay that stage 3 latched. A rerun with the loop's nodes saved put 1.2 ns of it in stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (doc/failures.md, Delay line and sequencer). That is the open problem of the line. On the netlists of this commit the line run at typical stopped on ngspice's "Timestep too small" at 993 ns, during stage 3's measurement, and the line at slow was not run again after the fixes in doc/failures.md. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from the clean-clone CI run of commit ae9d0f7 on 2026-12-21, whose netlists are those of this commit. Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (failure notes, Whole circuit). At slow the ring runs 1.48 ns longer than the loop delay that stage 3 latched. A rerun with the loop's nodes saved put 1.2 ns of it in stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (failure notes, Delay line and sequencer). That is the open problem of the line. Launching one edge a period, as the ring runs, brought the line at slow to -1,004 ppm, but moved the stage-3 codes out of range, so it was not kept (failure notes, Delay line and sequencer). The line bench, now at a 200 ps maximum step like the crystal benches, runs through at every corner (at 1 ns it stopped on ngspice's "Timestep too small" at 993 ns at typical). Without mismatch it meets the injection error at typical and fast and misses it at slow (-16,218 ppm), by the same activity difference. CI runs its thirty mismatch samples. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -65,7 +66,7 @@ make tt      # whole circuit at typical, START to the end of injection (hours of
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with fixed-seed mismatch at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast; these two use `benches/long-runs.toml`, because their runs take hours. `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner, as CI does. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Repository
 
@@ -85,9 +86,9 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 
 | Bench | Simulated | MOS instances | CPU time |
 |---|---|---|---|
-| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim | 1,678 | 33.6 min at fast (91,906 iterations, 21,796 time points); typ and slow not completed |
+| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-*; 10 min a sample in the plan |
 | calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 56.0 min at typ (147,196 iterations, 38,241 time points), 47.5 min at slow (122,234 iterations, 31,976 time points) and 58.6 min at fast (156,017 iterations, 40,739 time points) in the CI run of ae9d0f7 |
-| top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; about three hours by the rate of the line bench, against 75 minutes in the plan |
+| top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; three and a half to four hours by the rate of the calibration bench, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
 | pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
 | chain | 1.06 us, four elements of each stage | 108 | 1.4 min at slow (23,706 iterations) |

@@ -32,6 +32,12 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 The scratch bench also showed that each line pair reaches its bias lines through a minimum transmission gate that sits near mid-rail. At slow it is some 100 kOhm against 3 to 6 pF of starving gates, and in the twenty-cell bench VBN0 was still 33 mV above its final value 300 ns after EN, and within 1 mV only after about 700 ns. Moving the switches into the diodes' sources was tried (runs fix-cal-typ, -slow and -fast, 2026-12-21). VBN0 then settled within 1 mV in 300 ns, but the ring against the latched loop went from +63 / +1,478 / +182 ps to +76 / +1,086 / +323 ps (typ / slow / fast) and the injection error at fast from -1,600 to -2,848 ppm. We take that to be the kicks above acting on stiffer lines, which was not checked further. The switches are back where they were until the activity is matched.
 
+**Launching one edge per period matched the ring's activity but moved stage 3 out of range.** This was tried on 2026-12-21 and not kept. Two toggle flops in the line halved IN, so the line took one edge on each rising CLK_REF edge, alternating in polarity as in the ring. Each gate then launched a pulse one period long: the leading edge at an odd edge and the trailing edge at the next. The three stage pulses, launched at edges 5 to 10, followed one another without a gap. Stage 3 was sampled on the leading edge at edge 10 and on the trailing edge at edge 11. The sequencer read the rising code on the falling CLK_REF edge in between. The logic bench passed (0 failures in 3,205,802 checks), and the line had 1,614 MOS instances.
+- **What it fixed.** The line bench at slow, at a 200 ps step, gave -1,004 ppm against -16,218 ppm with the committed launch, with codes 7 / 7 / 7 and stage-3 tops of 13 and 1 (runs dline2-slow and oline-slow). The stage-1 delay was the same for every leading edge (82.6 and 82.7 ns over the eight loop cells, calibration at slow), where the committed launch spread it over 81.0 to 83.6 ns.
+- **What it broke.** The leading and trailing edges differ at slow: 82.6 against 84.2 ns over the stage-1 cells and 12.3 against 13.2 ns over the stage-2 cells. The ring shows the same, with its high and low times 2.6% apart (rise_fall_ppm -25,629). The two stage-3 codes are then 12 apart, so the fall code at slow was 1 in the line bench and 0 in the calibration bench, where it raised code_error. At typ the codes moved up instead, to a saturated rising code of 27 and a falling code of 23 in the line bench.
+- **Calibration runs (dcal-typ, -slow and -fast).** They decoded at no corner. Their CLK_REF periods on the stage-3 edges came out at -22.6 / +2.9 / -40.7 ps rising and +6.1 / +1.2 / +17.2 ps falling (typ / slow / fast), against -85.7 / -41.1 / -38.7 and +9.0 / +14.7 / +33.9 with the committed launch.
+- **What is left open.** The committed launch also centres stage 3 badly: its line bench reads 25 and 24 at typ and 2 and 9 at slow. Stage 3's centre depends on the stage-2 hand-off in a way that changes with the corner, and that has to be understood before the launch can change.
+
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
@@ -40,7 +46,7 @@ The scratch bench also showed that each line pair reaches its bias lines through
 
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
-**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. It was tried again on 2026-12-21 as `.options xtrtol=7`. The line bench with its 1 ns step stopped at 14 ns, at xtrtol 4 and 7. With a 200 ps step the line bench ran through at typ and slow, but the calibration run at slow stopped on "Timestep too small" at 2.10 us, and at typ it took 71,834 iterations against 72,908 with the default, while moving the injection error from -899 to -1,339 ppm. It is not a lever for this circuit. With the default, the line bench at its 1 ns step still stops on "Timestep too small" now and then: at 993 ns, during stage 3's measurement, at typ on the committed netlists, and in the ring at 1.64 us at slow and 1.34 us in one of two mismatch samples at typ on the trial netlists with the bias switches in the diodes' sources. The calibration bench, at 200 ps, has not stopped so far. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
+**Time step control with d_cosim.** ngspice lowers `trtol` to 1 when XSPICE devices are present. Raising it back with `set xtrtol=4` or `7` made the line bench stop with "Timestep too small" at 9 ns, 527 ns and 838 ns in three runs, so the benches keep the default. It was tried again on 2026-12-21 as `.options xtrtol=7`. The line bench with its 1 ns step stopped at 14 ns, at xtrtol 4 and 7. With a 200 ps step the line bench ran through at typ and slow, but the calibration run at slow stopped on "Timestep too small" at 2.10 us, and at typ it took 71,834 iterations against 72,908 with the default, while moving the injection error from -899 to -1,339 ppm. It is not a lever for this circuit. With the default, the line bench at a 1 ns maximum step stopped on "Timestep too small" now and then. It stopped at 993 ns, during stage 3's measurement, at typ on the committed netlists. On trial netlists it stopped at 1.64 us at slow, at 1.34 us in one of two mismatch samples at typ, and at 808 ns (slow) and 1.16 us (typ) on the one-edge launch above. The calibration bench, at 200 ps, has not stopped so far. The line bench now takes 200 ps as well. On 2026-12-21 it ran through at every corner on the committed netlists (runs oline-typ, -slow and -fast) and on the trial launch (dline2-typ and -slow). Its cost hardly changed: 84,564 / 73,305 / 90,753 iterations and 14.4 / 12.9 / 15.4 min of CPU at typ / slow / fast, against 91,906 iterations and 33.6 min at fast with 1 ns on a busier machine. A print step of 5 ns made the line bench stop at its first time point at fast, so it prints every 1 ns.
 
 **The benches started START before the sequencer had left reset.** PD_SEQ releases 19 to 41 ns after PD falls. A line bench with PD falling at 21 ns and START at 50 ns missed START at slow (2026-12-21). Every bench now drops PD at 10 ns and raises START at 100 ns, and the datasheet asks for START at least 50 ns after PD falls.
 
@@ -58,4 +64,4 @@ The scratch bench also showed that each line pair reaches its bias lines through
 
 ## Simulation cost
 
-**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration run 29.7 min on 2.8 us at typical. That puts the whole 12.2 us at about three hours, and 30 line samples at about 17 hours of CPU, so `top` and `line` stay in `benches/long-runs.toml` and CI runs `calibration`. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
+**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above), so the thirty mismatch samples run in CI, at about seven hours of CPU spread over the eight cores. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
