@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc crossings logic flow test signoff clean
+.PHONY: build tt corners mc sweep-fine crossings logic flow test signoff clean
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc
 
@@ -32,11 +32,16 @@ corners: build
 	signoff sim $(LONG) top --corner slow --out build/signoff/corners-slow
 	signoff sim $(LONG) top --corner fast --out build/signoff/corners-fast
 
+# delay line with its input period swept over one fine element in 10 ps steps at typical
+sweep-fine: build
+	signoff sim benches/sweeps.toml line_sweep --corner typ --out build/signoff/sweep-fine \
+		--at period_shift=0,10p,20p,30p,40p,50p,60p,70p,80p,90p,100p
+
 # delay line with fixed-seed mismatch at every corner
 mc: build
-	signoff sim $(CONFIG) line --corner typ
-	signoff sim $(CONFIG) line --corner slow --out build/signoff/mc-slow
-	signoff sim $(CONFIG) line --corner fast --out build/signoff/mc-fast
+	signoff sim $(LONG) line --corner typ
+	signoff sim $(LONG) line --corner slow --out build/signoff/mc-slow
+	signoff sim $(LONG) line --corner fast --out build/signoff/mc-fast
 
 # each block's shortest bench at the crossings of the specification's ranges
 # A miss does not stop the record. The target fails at the end if any run missed.

@@ -83,6 +83,13 @@ set last [expr {1 + 2 * (([llength $inject] - 2) / 2)}]
 puts "inj_error_ppm = [dict get [measure::period_error $inject $series_hz 1 $last] error_ppm]"
 puts "inj_periods = [expr {$last - 1}]"
 
+# The same against the square on CLK_REF, whose period the sweeps of the input move: its mean
+# period over every rising edge after START
+set input [measure::period_error $edges $series_hz 0 [expr {[llength $edges] - 1}]]
+set input_hz [expr {1.0 / [dict get $input period_s]}]
+puts "input_ppm = [dict get $input error_ppm]"
+puts "inj_vs_input_ppm = [dict get [measure::period_error $inject $input_hz 1 $last] error_ppm]"
+
 # rising against falling loop delay, from the ring output's high and low times
 set rises [measure::crossings_between $times $out $level rising $ring_start]
 set falls [measure::crossings_between $times $out $level falling [lindex $rises 0]]

@@ -34,10 +34,11 @@ plainly that none does yet.
      - One shared starving pair per cell, inner node loaded like the tap, stage 3
        latched on both edges and the mean code used.
      - ``line`` prints ``rise_fall_ppm``, both stage-3 codes and
-       ``inj_error_ppm``; CI runs it with ten mismatch samples at every
-       corner. Without mismatch it gave -2,605 / -9,097 / +1,306 ppm of
-       rising against falling loop delay (typ / slow / fast, runs oline-typ,
-       oline-slow and oline-fast, 2026-12-21).
+       ``inj_error_ppm``, with ten mismatch samples at every corner in
+       ``make mc``; the line mismatch record holds the first thirty samples.
+       Without mismatch the ring's rising and falling loop delays differed by
+       -3,802 / -27,531 / +763 ppm (typ / slow / fast, runs tg-typ, tg-slow
+       and tg-fast, 2026-12-21).
    * - R3
      - A stage hand-off leaves the next stage too little time, its code is 0.
      - critical
@@ -174,7 +175,7 @@ plainly that none does yet.
        replicas of the hand-offs after it.
      - ``calibration`` through ``decoded`` at every corner (met at typ, slow
        and fast, 2026-12-21); ``line`` prints every stage code. At slow the
-       ring still runs 1.48 ns longer than the latched loop delay (H1,
+       ring still runs 744 ps longer than the latched loop delay (H1,
        signoff/pending).
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
@@ -260,20 +261,22 @@ plainly that none does yet.
      - The line bench must run to three ring loops.
      - critical
      - ``line`` runs 1.8 us, to about five loops after ring closure.
-     - ``line`` prints its iterations and CPU, in CI at ten mismatch samples a
-       corner.
+     - ``line`` prints its iterations and CPU (make mc; the line mismatch
+       record gives the CPU of thirty samples).
    * - H1
-     - The line runs faster while it is latched than while it rings, because
-       it carries twice as many edges (an edge on every CLK_REF edge against
-       one a period), and each ramp's start kicks its stage's bias lines.
+     - The ring runs longer than the loop that stage 3 latched, most at slow.
+       The line carries twice as many edges while it is latched (an edge on
+       every CLK_REF edge) as while it rings (one a period), and each ramp's
+       start kicks its stage's bias lines; and at slow the bias lines were
+       still settling through their switches when stage 3 was measured.
      - critical
-     - Not fixed. Launching one edge a period, alternating in polarity as in
-       the ring, brought the line at slow from -16,218 to -1,004 ppm, but
-       the leading and trailing edges then differ by 2.6% at slow and the
-       stage-3 codes fell out of range at every corner of the calibration
-       bench (failure notes, Delay line and sequencer). Stiffer bias lines
-       were tried twice before (bias switches in the diodes' sources,
-       decoupling), neither kept.
+     - Ten unit gates between each line pair and its lines, so the lines
+       settle within 1 mV by 400 ns after START: the calibration bench's error
+       at slow went from -14,341 to -6,899 ppm. Launching one edge a period,
+       as the ring does, brought the line at slow to +1,533 ppm with the
+       settled lines, but stage 3's codes then saturate at fast, so it is not
+       kept; a buffer on every tap, which centres stage 3, was tried apart
+       from it (failure notes, Delay line and sequencer).
      - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
-       and ``line`` through ``inj_error_ppm``, at every corner; all three
-       stand in signoff/pending at slow.
+       and ``line`` through ``inj_error_ppm`` (make mc); calibration_error and
+       ring_against_latch stand in signoff/pending.

@@ -25,20 +25,20 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 
 | Figure | Limit | typ | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +342 | -16,218 (unmet) | +16 | line, runs oline-typ, -slow, -fast |
-| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 25 | 7 / 8 / 6 | 11 / 10 / 22 | line, runs oline-* |
-| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 25 / 24 | 2 / 9 | 23 / 20 | line, runs oline-* |
-| Delay line alone: rising against falling loop delay (ppm) | | -2,605 | -9,097 | +1,306 | line, runs oline-* |
-| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +40 | +64 | line, runs oline-* |
-| Injection error, delay line with mismatch, ten samples a corner (ppm) | within 2000 | see below | | | line, CI |
-| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of ae9d0f7 |
-| Injection error over the first injection cycles (ppm) | within 2000 | -833 | -14,341 (unmet) | -1,600 | calibration, CI run of ae9d0f7 |
-| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, CI run of ae9d0f7 |
-| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +63 | +1,478 (unmet) | +182 (unmet) | calibration, CI run of ae9d0f7 |
-| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -85.7 (unmet) / +9.0 | -41.1 (unmet) / +14.7 | -38.7 (unmet) / +33.9 (unmet) | calibration, CI run of ae9d0f7 |
-| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.8 | +50.3 | +79.4 | calibration, CI run of ae9d0f7 |
-| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.33 | calibration, CI run of ae9d0f7 |
-| Ringing frequency against series resonance (ppm) | within 200 | +73 | +92 | +91 | calibration, CI run of ae9d0f7 |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +348 | -7,219 (unmet) | -411 | line, runs tg-typ, -slow, -fast |
+| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 24 | 7 / 7 / 9 | 11 / 10 / 22 | line, runs tg-* |
+| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 26 / 22 | 11 / 7 | 23 / 20 | line, runs tg-* |
+| Delay line alone: rising against falling loop delay (ppm) | | -3,802 | -27,531 | +763 | line, runs tg-* |
+| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +51 | +69 | line, runs tg-* |
+| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 4 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (before the bias-line gates) |
+| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, runs tgcal-typ, -slow, -fast |
+| Injection error over the first injection cycles (ppm) | within 2000 | -653 | -6,899 (unmet) | -1,389 | calibration, runs tgcal-* |
+| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, runs tgcal-* |
+| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +36 | +744 (unmet) | +168 (unmet) | calibration, runs tgcal-* |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -86.7 (unmet) / +8.4 | -45.0 (unmet) / +8.6 | -49.8 (unmet) / +23.3 (unmet) | calibration, runs tgcal-* |
+| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.4 | +48.6 | +83.6 | calibration, runs tgcal-* |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.33 | calibration, runs tgcal-* |
+| Ringing frequency against series resonance (ppm) | within 200 | +74 | +92 | +92 | calibration, runs tgcal-* |
 | Stage-1 element, rising / falling (ns) | | 7.71 / 7.80 | 9.28 / 9.35 | 6.71 / 6.80 | chain, lead-chain-* |
 | Stage-2 element, rising / falling (ps) | | 917 / 938 | 1336 / 1347 | 698 / 783 | chain, lead-chain-* |
 | Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
@@ -48,14 +48,14 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop, doc/tia.md |
 | TIA alone: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.5 / 0.9 | 6.5 / 2.8 | -2.6 / 0.0 | tia_step, doc/tia.md |
 | TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.0 | tia_step, doc/tia.md |
-| Power-down current (uA) | at most 2 at fast | | | 1.12 | pd, lead-pd-fast |
-| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.17 | pd_release, lead-release-fast |
+| Power-down current (uA) | at most 2 at fast | | | 1.12 | pd, run tgpd-fast |
+| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.17 | pd_release, run tgrel-fast |
 | Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release, lead-release-fast |
 | Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal, doc/tia.md |
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from the clean-clone CI run of commit ae9d0f7 on 2026-12-21, whose netlists are those of this commit. Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (failure notes, Whole circuit). At slow the ring runs 1.48 ns longer than the loop delay that stage 3 latched. A rerun with the loop's nodes saved put 1.2 ns of it in stage 1, whose cells run about 1.5% faster while the line is launched on both CLK_REF edges than in the ring, which carries half as many edges (failure notes, Delay line and sequencer). That is the open problem of the line. Launching one edge a period, as the ring runs, brought the line at slow to -1,004 ppm, but moved the stage-3 codes out of range, so it was not kept (failure notes, Delay line and sequencer). The line bench, now at a 200 ps maximum step like the crystal benches, runs through at every corner (at 1 ns it stopped on ngspice's "Timestep too small" at 993 ns at typical). Without mismatch it meets the injection error at typical and fast and misses it at slow (-16,218 ppm), by the same activity difference. CI runs its thirty mismatch samples. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from `signoff sim` runs of this commit's netlists (tgcal-typ, -slow and -fast, 2026-12-21). Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (failure notes, Whole circuit). At slow the ring runs 744 ps longer than the loop delay that stage 3 latched, against 1,478 ps before the bias lines got ten switch gates each. Those lines had still been settling through a single gate when stage 3 was measured. What is left has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). Launching one edge a period, as the ring runs, brought the line at slow to +1,533 ppm, but stage 3 then saturated at fast, so it is not kept yet. A buffer on every tap centred stage 3 at typical in a trial. The line bench, now at a 200 ps maximum step like the crystal benches, runs through at every corner (at 1 ns it stopped on ngspice's "Timestep too small" at 993 ns at typical). Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5. They are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -66,7 +66,7 @@ make tt      # whole circuit at typical, START to the end of injection (hours of
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast; these two use `benches/long-runs.toml`, because their runs take hours. `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner, as CI does. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Repository
 
@@ -78,7 +78,7 @@ make test    # Tcl measurement tests, ending with 'N passed, N failed'
 | scripts/ | Tcl measurement code, the netlist generators, the synthesis and flow scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | Tcl tests of the measurement code |
-| doc/ | design notes, the design review and the failure notes |
+| doc/ | design notes, the design review, the failure notes and the records of the long runs (crossings, line mismatch) |
 
 ## CPU time of the benches
 
@@ -86,7 +86,7 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 
 | Bench | Simulated | MOS instances | CPU time |
 |---|---|---|---|
-| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-*; 10 min a sample in the plan |
+| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-* (before the bias-line gates); 10 min a sample in the plan |
 | calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 56.0 min at typ (147,196 iterations, 38,241 time points), 47.5 min at slow (122,234 iterations, 31,976 time points) and 58.6 min at fast (156,017 iterations, 40,739 time points) in the CI run of ae9d0f7 |
 | top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; three and a half to four hours by the rate of the calibration bench, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |

@@ -36,7 +36,16 @@ The scratch bench also showed that each line pair reaches its bias lines through
 - **What it fixed.** The line bench at slow, at a 200 ps step, gave -1,004 ppm against -16,218 ppm with the committed launch, with codes 7 / 7 / 7 and stage-3 tops of 13 and 1 (runs dline2-slow and oline-slow). The stage-1 delay was the same for every leading edge (82.6 and 82.7 ns over the eight loop cells, calibration at slow), where the committed launch spread it over 81.0 to 83.6 ns.
 - **What it broke.** The leading and trailing edges differ at slow: 82.6 against 84.2 ns over the stage-1 cells and 12.3 against 13.2 ns over the stage-2 cells. The ring shows the same, with its high and low times 2.6% apart (rise_fall_ppm -25,629). The two stage-3 codes are then 12 apart, so the fall code at slow was 1 in the line bench and 0 in the calibration bench, where it raised code_error. At typ the codes moved up instead, to a saturated rising code of 27 and a falling code of 23 in the line bench.
 - **Calibration runs (dcal-typ, -slow and -fast).** They decoded at no corner. Their CLK_REF periods on the stage-3 edges came out at -22.6 / +2.9 / -40.7 ps rising and +6.1 / +1.2 / +17.2 ps falling (typ / slow / fast), against -85.7 / -41.1 / -38.7 and +9.0 / +14.7 / +33.9 with the committed launch.
-- **What is left open.** The committed launch also centres stage 3 badly: its line bench reads 25 and 24 at typ and 2 and 9 at slow. Stage 3's centre depends on the stage-2 hand-off in a way that changes with the corner, and that has to be understood before the launch can change.
+- **Tried again with settled bias lines (runs pb-slow, pb-typ and pb-fast, 2026-12-21).** With the ten bias-line gates of the next note, the line gave +1,533 ppm at slow with stage-3 codes 11 and 13, and -180 ppm at typ with codes 26 and 23. At fast both stage-3 codes were 27, at the top, and code_error was raised. Much of the first trial's trouble at slow was therefore the bias lines' settling. What still stops the launch is stage 3's centre, which sits too high at typ and fast (next note but one). It is not kept until that is mended.
+
+**The bias lines were still settling when stage 3 was measured, at slow.** Each line pair reached its lines through one transmission gate of 1u/2u. The lines sit near mid-rail, where both of its channels are barely on at slow, against 3 to 6 pF of starving gates. In the line bench at slow (run ldbg-slow, 2026-12-21) VBN0 was 36 mV above its final value 300 ns after START, 18 mV at 400 ns, and still 0.4 to 0.8 mV while stage 3 was measured. The loop's eight stage-1 cells took 77.1 ns while stage 1 was measured, 80.6 ns while stage 2 was and 81.4 ns while stage 3 was. A starving device at slow runs near weak inversion, so a fraction of a millivolt moves its current by a percent. At typ the lines had settled by 400 ns. Each line now has ten such gates. VBN0 is then within 1 mV from 400 ns after START on, the same cells take 81.2, 81.7 and 81.8 ns, and the line's injection error at slow went from -16,218 to -7,219 ppm (run tg-slow). In the calibration bench the injection error went from -833 / -14,341 / -1,600 ppm to -653 / -6,899 / -1,389 ppm (typ / slow / fast), and the ring against the latched loop from +63 / +1,478 / +182 ps to +36 / +744 / +168 ps (runs tgcal-typ, -slow and -fast, 2026-12-21). What is left at slow is the activity difference above and the hand-offs below.
+
+**Stage 3's centre moves with the corner.** Without mismatch the committed line reads stage-3 codes of 25 and 24 at typ (of 1 to 26), 2 and 9 at slow, and 23 and 20 at fast (runs oline-*). The runs with the line's nodes saved (ldbg-typ and ldbg-slow, 2026-12-21) show three causes, besides the settling above:
+- **The sampler bank loads the stage it measures.** Each stage-2 tap carries the bank's sampler input while stage 2 is measured, and not while stage 3 is measured or in the ring. The stage-2 element was 1.07 ns in stage 2's own measurement and 0.95 to 0.99 ns in stage 3's at typ, and 1.47 against 1.37 ns at slow. Stage 2 therefore hands on a tap about 10% of its code too low, and stage 3 gets that much more. The ring and stage 3's measurement load the stages alike, so this moves the codes but not the ring's period.
+- **The selected tap is slower.** The tap that a mux leg selects also drives the mux node: at slow the two elements after it took 1.69 and 1.70 ns against 1.36, at typ 1.17 against 0.97.
+- **The hand-off replica is faster than the hand-off at slow.** From the selected stage-2 tap to stage 3's input took 2.31 ns at slow and 0.69 ns at typ. The replica in the stage-2 launch path took 1.29 and 0.83 ns. The replica's leg is driven by the launch path's strong gate, the real leg by a cell's slow output, whose edge reaches the mux node and its inverter late. Stage 3's replica has the same fault, and that one moves the ring's period itself. In the ring, a fine tap to the mux node took 0.61 and 0.83 ns on alternate edges at slow and 0.40 ns at typ. In the launch path, the clock driver to the replica's mux node took 0.54 and 0.42 ns at slow and 0.29 and 0.23 ns at typ (runs tg-slow and ldbg-typ). On the mean of the two edges the ring's closure is then about 0.24 ns slower than its replica at slow and 0.14 ns at typ, that is 2,400 and 1,400 ppm.
+
+A buffer between each tap and its leg and bank switch loads every tap alike, and a copy of it in front of each replica's leg drives the replica like the real leg. Two inverters a tap were tried with the ten bias-line gates and the committed launch (runs pc-typ and pc-slow, 2026-12-21). The stage-3 codes moved from 26 and 22 to 9 and 12 at typ, and the ring's rising and falling loop delays came within 6 ppm of each other there. The injection error was +982 ppm at typ and -8,497 ppm at slow, where the activity difference remains. The buffers cost 288 MOS instances, which brings the line to 1,866 against the plan's 1,250. They are not kept yet: the whole circuit has not run with them, and they should be tried together with the one-edge launch.
 
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
@@ -64,4 +73,4 @@ The scratch bench also showed that each line pair reaches its bias lines through
 
 ## Simulation cost
 
-**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above), so the thirty mismatch samples run in CI, at about seven hours of CPU spread over the eight cores. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
+**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above). The thirty mismatch samples were put into the sign-off configuration (commit fa0bf54). signoff runs the rows in the order of the specification's file, whose mismatch row comes before the project's calibration rows, so a clean-clone run did the thirty samples first, eight at a time, at 13 to 22 min each. It was stopped after them at 74 min, with the three calibration runs of 47 to 59 min still to come, which would have taken it to about two hours. The line bench went back to `benches/long-runs.toml`, and its samples are recorded in the line mismatch record. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
