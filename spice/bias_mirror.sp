@@ -64,16 +64,18 @@ XMPC pa pdiode VDD VDD sg13_lv_pmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=
 XMPK ndiode PCAS pa VDD sg13_lv_pmos w=16u l=0.5u m=4 ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
 XMND ndiode ndiode VSS VSS sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* diodes to lines, ten unit gates each. The lines sit near mid-rail, where both channels of
-* a gate are barely on at slow, and they carry 3 to 6 pF of starving gates. With one 1u/2u
-* gate, VBN0 at slow was still 18 mV high 400 ns after START and 0.4 to 0.8 mV high while
-* stage 3 was measured, and the line's injection error was -16,218 ppm; with ten, VBN0 is
-* within 1 mV from 400 ns after START on and the error -7,219 ppm (line bench at slow, runs
-* ldbg-slow and tg-slow, 2026-12-21)
-XMTPN pdiode EN VBP VSS sg13_lv_nmos w=1u l=0.13u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTPP pdiode ENB VBP VDD sg13_lv_pmos w=2u l=0.13u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNN ndiode EN VBN VSS sg13_lv_nmos w=1u l=0.13u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTNP ndiode ENB VBN VDD sg13_lv_pmos w=2u l=0.13u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* diodes to lines, each gate ten times the unit 1u/2u. The lines sit near mid-rail, where
+* both channels of a gate are barely on at slow, and they carry 3 to 6 pF of starving gates.
+* With one unit gate, VBN0 at slow was still 18 mV high 400 ns after START and 0.4 to 0.8 mV
+* high while stage 3 was measured, and the line's injection error was -16,218 ppm; with ten
+* unit gates in parallel, VBN0 was within 1 mV from 400 ns after START on and the error
+* -7,219 ppm (line bench at slow, runs ldbg-slow and tg-slow, 2026-12-21). They are drawn
+* as one wide gate, because ngspice found no operating point for the half_step bench at
+* slow with ten parallel units
+XMTPN pdiode EN VBP VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTPP pdiode ENB VBP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMTNN ndiode EN VBN VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTNP ndiode ENB VBN VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMOP VBN EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMON VBP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -36,7 +36,8 @@ The scratch bench also showed that each line pair reaches its bias lines through
 - **What it fixed.** The line bench at slow, at a 200 ps step, gave -1,004 ppm against -16,218 ppm with the committed launch, with codes 7 / 7 / 7 and stage-3 tops of 13 and 1 (runs dline2-slow and oline-slow). The stage-1 delay was the same for every leading edge (82.6 and 82.7 ns over the eight loop cells, calibration at slow), where the committed launch spread it over 81.0 to 83.6 ns.
 - **What it broke.** The leading and trailing edges differ at slow: 82.6 against 84.2 ns over the stage-1 cells and 12.3 against 13.2 ns over the stage-2 cells. The ring shows the same, with its high and low times 2.6% apart (rise_fall_ppm -25,629). The two stage-3 codes are then 12 apart, so the fall code at slow was 1 in the line bench and 0 in the calibration bench, where it raised code_error. At typ the codes moved up instead, to a saturated rising code of 27 and a falling code of 23 in the line bench.
 - **Calibration runs (dcal-typ, -slow and -fast).** They decoded at no corner. Their CLK_REF periods on the stage-3 edges came out at -22.6 / +2.9 / -40.7 ps rising and +6.1 / +1.2 / +17.2 ps falling (typ / slow / fast), against -85.7 / -41.1 / -38.7 and +9.0 / +14.7 / +33.9 with the committed launch.
-- **Tried again with settled bias lines (runs pb-slow, pb-typ and pb-fast, 2026-12-21).** With the ten bias-line gates of the next note, the line gave +1,533 ppm at slow with stage-3 codes 11 and 13, and -180 ppm at typ with codes 26 and 23. At fast both stage-3 codes were 27, at the top, and code_error was raised. Much of the first trial's trouble at slow was therefore the bias lines' settling. What still stops the launch is stage 3's centre, which sits too high at typ and fast (next note but one). It is not kept until that is mended.
+- **Tried again with settled bias lines (runs pb-slow, pb-typ and pb-fast, 2026-12-21).** With the ten bias-line gates of the next note, the line gave +1,533 ppm at slow with stage-3 codes 11 and 13, and -180 ppm at typ with codes 26 and 23. At fast both stage-3 codes were 27, at the top, and code_error was raised. In the calibration bench at slow every row was met (run pbcal-slow): the injection error was +480 ppm, the ring against the latched loop -49.6 ps, and the CLK_REF periods on the stage-3 edges +2.7 and +5.9 ps. At typ the same bench gave -515 ppm, -5.7 ps and -21.8 / +6.4 ps (run pbcal-typ), and at fast it raised code_error, as the line bench had (run pbcal-fast). Much of the first trial's trouble at slow was therefore the bias lines' settling. What still stops the launch is stage 3's centre, which sits too high at typ and fast (next note but one). It is not kept until that is mended.
+- **How it was built.** In the line, two toggle flops on IN (one held at 0 and one at 1 while EN is low, each with NAND and NOR feedback gates of equal input load) feed the launch and sample XOR gates in place of IN; 48 MOS instances. In the sequencer, the gate is set at edges 4, 6 and 8 and cleared at the edge after, the sample at 5, 7, 9 and 10, FALL at 10 only, the rising stage-3 code is read on the falling CLK_REF edge after edge 10, and the ring closes at edge 12 as before. The logic bench and the reset test were changed to match, and the flow met timing with the one flop on the falling edge (hold slack 0.126 ns, run pbflow).
 
 **The bias lines were still settling when stage 3 was measured, at slow.** Each line pair reached its lines through one transmission gate of 1u/2u. The lines sit near mid-rail, where both of its channels are barely on at slow, against 3 to 6 pF of starving gates. In the line bench at slow (run ldbg-slow, 2026-12-21) VBN0 was 36 mV above its final value 300 ns after START, 18 mV at 400 ns, and still 0.4 to 0.8 mV while stage 3 was measured. The loop's eight stage-1 cells took 77.1 ns while stage 1 was measured, 80.6 ns while stage 2 was and 81.4 ns while stage 3 was. A starving device at slow runs near weak inversion, so a fraction of a millivolt moves its current by a percent. At typ the lines had settled by 400 ns. Each line now has ten such gates. VBN0 is then within 1 mV from 400 ns after START on, the same cells take 81.2, 81.7 and 81.8 ns, and the line's injection error at slow went from -16,218 to -7,219 ppm (run tg-slow). In the calibration bench the injection error went from -833 / -14,341 / -1,600 ppm to -653 / -6,899 / -1,389 ppm (typ / slow / fast), and the ring against the latched loop from +63 / +1,478 / +182 ps to +36 / +744 / +168 ps (runs tgcal-typ, -slow and -fast, 2026-12-21). What is left at slow is the activity difference above and the hand-offs below.
 
