@@ -31,14 +31,14 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Delay line alone: rising against falling loop delay (ppm) | | -3,802 | -27,531 | +763 | line, runs tg-* |
 | Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +51 | +69 | line, runs tg-* |
 | Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 4 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (before the bias-line gates) |
-| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, runs tgcal-typ, -slow, -fast |
-| Injection error over the first injection cycles (ppm) | within 2000 | -653 | -6,899 (unmet) | -1,389 | calibration, runs tgcal-* |
-| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, runs tgcal-* |
-| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +36 | +744 (unmet) | +168 (unmet) | calibration, runs tgcal-* |
-| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -86.7 (unmet) / +8.4 | -45.0 (unmet) / +8.6 | -49.8 (unmet) / +23.3 (unmet) | calibration, runs tgcal-* |
-| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.4 | +48.6 | +83.6 | calibration, runs tgcal-* |
-| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.33 | calibration, runs tgcal-* |
-| Ringing frequency against series resonance (ppm) | within 200 | +74 | +92 | +92 | calibration, runs tgcal-* |
+| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of 4fe5ffc |
+| Injection error over the first injection cycles (ppm) | within 2000 | -538 | -7,025 (unmet) | -1,032 | calibration, CI run of 4fe5ffc |
+| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, CI run of 4fe5ffc |
+| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +30 | +751 (unmet) | +132 (unmet) | calibration, CI run of 4fe5ffc |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | -89.1 (unmet) / +8.6 | -45.0 (unmet) / +9.3 | -49.3 (unmet) / +8.9 | calibration, CI run of 4fe5ffc |
+| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.4 | +48.7 | +82.7 | calibration, CI run of 4fe5ffc |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.20 | 1.07 | 1.33 | calibration, CI run of 4fe5ffc |
+| Ringing frequency against series resonance (ppm) | within 200 | +74 | +92 | +92 | calibration, CI run of 4fe5ffc |
 | Stage-1 element, rising / falling (ns) | | 7.71 / 7.80 | 9.28 / 9.35 | 6.71 / 6.80 | chain, lead-chain-* |
 | Stage-2 element, rising / falling (ps) | | 917 / 938 | 1336 / 1347 | 698 / 783 | chain, lead-chain-* |
 | Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
@@ -55,7 +55,7 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from `signoff sim` runs of this commit's netlists (tgcal-typ, -slow and -fast, 2026-12-21). Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (failure notes, Whole circuit). At slow the ring runs 744 ps longer than the loop delay that stage 3 latched, against 1,478 ps before the bias lines got ten switch gates each. Those lines had still been settling through a single gate when stage 3 was measured. What is left has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). Launching one edge a period, as the ring runs, brought the line at slow to +1,533 ppm, but stage 3 then saturated at fast, so it is not kept yet. A buffer on every tap centred stage 3 at typical in a trial. The line bench, now at a 200 ps maximum step like the crystal benches, runs through at every corner (at 1 ns it stopped on ngspice's "Timestep too small" at 993 ns at typical). Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5. They are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The calibration figures above are from the clean-clone CI run of commit 4fe5ffc (2026-12-21), whose netlists are those of this commit. Opening the Pierce core's detector coupling while the core is off is what made every corner decode; commit b8dd157, without it, raised code_error at typical in its CI run, because the coupling fed the START step into the TIA (failure notes, Whole circuit). At slow the ring runs 751 ps longer than the loop delay that stage 3 latched, against 1,478 ps before the bias lines got switch gates ten times as wide. Those lines had still been settling through a single gate when stage 3 was measured. What is left has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). Launching one edge a period, as the ring runs, brought the line at slow to +1,533 ppm, but stage 3 then saturated at fast, so it is not kept yet. A buffer on every tap centred stage 3 at typical in a trial. The line bench, now at a 200 ps maximum step like the crystal benches, runs through at every corner (at 1 ns it stopped on ngspice's "Timestep too small" at 993 ns at typical). Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5. They are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -87,7 +87,7 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | Bench | Simulated | MOS instances | CPU time |
 |---|---|---|---|
 | line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-* (before the bias-line gates); 10 min a sample in the plan |
-| calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 56.0 min at typ (147,196 iterations, 38,241 time points), 47.5 min at slow (122,234 iterations, 31,976 time points) and 58.6 min at fast (156,017 iterations, 40,739 time points) in the CI run of ae9d0f7 |
+| calibration | 2.8 us, whole circuit with d_cosim | 1,848 | 34.1 min at typ (148,080 iterations, 38,384 time points), 28.5 min at slow (122,368 iterations, 31,970 time points) and 35.0 min at fast (156,555 iterations, 40,821 time points) in the CI run of 4fe5ffc |
 | top | 12.2 us, whole circuit with d_cosim | 1,848 | not run; three and a half to four hours by the rate of the calibration bench, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
 | pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |

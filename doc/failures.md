@@ -46,13 +46,15 @@ The scratch bench also showed that each line pair reaches its bias lines through
 - **The selected tap is slower.** The tap that a mux leg selects also drives the mux node: at slow the two elements after it took 1.69 and 1.70 ns against 1.36, at typ 1.17 against 0.97.
 - **The hand-off replica is faster than the hand-off at slow.** From the selected stage-2 tap to stage 3's input took 2.31 ns at slow and 0.69 ns at typ. The replica in the stage-2 launch path took 1.29 and 0.83 ns. The replica's leg is driven by the launch path's strong gate, the real leg by a cell's slow output, whose edge reaches the mux node and its inverter late. Stage 3's replica has the same fault, and that one moves the ring's period itself. In the ring, a fine tap to the mux node took 0.61 and 0.83 ns on alternate edges at slow and 0.40 ns at typ. In the launch path, the clock driver to the replica's mux node took 0.54 and 0.42 ns at slow and 0.29 and 0.23 ns at typ (runs tg-slow and ldbg-typ). On the mean of the two edges the ring's closure is then about 0.24 ns slower than its replica at slow and 0.14 ns at typ, that is 2,400 and 1,400 ppm.
 
-A buffer between each tap and its leg and bank switch loads every tap alike, and a copy of it in front of each replica's leg drives the replica like the real leg. Two inverters a tap were tried with the ten bias-line gates and the committed launch (runs pc-typ and pc-slow, 2026-12-21). The stage-3 codes moved from 26 and 22 to 9 and 12 at typ, and the ring's rising and falling loop delays came within 6 ppm of each other there. The injection error was +982 ppm at typ and -8,497 ppm at slow, where the activity difference remains. The buffers cost 288 MOS instances, which brings the line to 1,866 against the plan's 1,250. They are not kept yet: the whole circuit has not run with them, and they should be tried together with the one-edge launch.
+A buffer between each tap and its leg and bank switch loads every tap alike, and a copy of it in front of each replica's leg drives the replica like the real leg. Two inverters a tap were tried with the ten bias-line gates and the committed launch (runs pc-typ and pc-slow, 2026-12-21). The stage-3 codes moved from 26 and 22 to 9 and 12 at typ, and the ring's rising and falling loop delays came within 6 ppm of each other there. The injection error was +982 ppm at typ and -8,497 ppm at slow, where the activity difference remains. The buffers cost 288 MOS instances, which brings the line to 1,866 against the plan's 1,250. They are not kept yet: the whole circuit has not run with them. With the one-edge launch as well, the line at fast decoded with stage-3 codes 22 and 23 and gave +458 ppm (run pbc-fast, 2026-12-21; 1,914 MOS instances in the line), where the launch alone had saturated stage 3. That combination is the next candidate; it has not run at typ or slow, nor in the whole circuit.
 
 **Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
 
 **ngspice would not load a d_cosim model with 215 outputs.** With the inverted tap selects added as sequencer outputs, split into seven ports of at most 32 bits, ngspice stopped while reading the circuit with "realloc: can't allocate -2147483648 bytes", at every corner, after a first run at typical had gone through. The d_cosim model now keeps its 123 outputs in four ports, and the connect modules make SEL_N and MID_N from SEL and MID with XSPICE inverters, which cost no transistors. The RTL and the synthesised gates still drive both polarities.
+
+**ngspice found no operating point with ten parallel bias-line gates.** The widened bias-line switches were first written as ten unit gates in parallel (m=10). The half_step bench, which computes an operating point with the mirror enabled, then failed at slow with "Transient op failed, timestep too small" after gmin and source stepping had failed, in the clean-clone run of commit 04d9866 (2026-12-21). The same width as one 10u/20u gate, or as four units, converges. The gates are now one wide device each. The line and calibration figures in the README and the pending list that name the tg and tgcal runs were made with the ten parallel units.
 
 **ngspice parameters.** `.param` expressions reject `pi` and unit suffixes such as `25.3m` inside a formula. The benches write the series-resonance frequency as a number.
 
