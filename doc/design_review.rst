@@ -270,13 +270,15 @@ plainly that none does yet.
        start kicks its stage's bias lines; and at slow the bias lines were
        still settling through their switches when stage 3 was measured.
      - critical
-     - Ten unit gates between each line pair and its lines, so the lines
-       settle within 1 mV by 400 ns after START: the calibration bench's error
-       at slow went from -14,341 to -6,899 ppm. Launching one edge a period,
+     - Switch gates ten times as wide between each line pair and its lines,
+       so the lines settle within 1 mV by 400 ns after START: the calibration
+       bench's error at slow went from -14,341 to -7,025 ppm (CI run of
+       4fe5ffc). Launching one edge a period,
        as the ring does, brought the line at slow to +1,533 ppm with the
-       settled lines, but stage 3's codes then saturate at fast, so it is not
-       kept; a buffer on every tap, which centres stage 3, was tried apart
-       from it (failure notes, Delay line and sequencer).
+       settled lines and met every calibration row at slow, but stage 3's
+       codes then saturate at fast, so it is not kept; with a buffer on every
+       tap as well, the line decoded at fast with +458 ppm (failure notes,
+       Delay line and sequencer).
      - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
        and ``line`` through ``inj_error_ppm`` (make mc); calibration_error and
        ring_against_latch stand in signoff/pending.

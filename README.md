@@ -99,6 +99,6 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | logic | Icarus, both sequencer benches | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
 
-A clean-clone `.ci/run` with an empty HOME took 59.6 min of wall time (3,576 s) on this 8-core machine for commit ae9d0f7 (2026-12-21), with a few short runs beside it, and ended in SIGNOFF OPEN. Its longest bench is the calibration run at fast.
+A clean-clone `.ci/run` with an empty HOME took 29.8 min of wall time (1,788 s) on this 8-core machine for commit 8939e62 (2026-12-21), with nothing else running, and ended in SIGNOFF OPEN (spec 34 of 47 items, faults 2 of 2). Its longest benches are the three calibration runs. With the thirty line samples in it as well, a clean-clone run of commit fa0bf54 was stopped after 74 min, before its calibration runs (failure notes, Simulation cost).
 
 The macro has 1,848 MOS instances with its bench fixtures (delay_line 1,566, TIA 88, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
