@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: build tt corners mc sweep-fine crossings logic flow test signoff clean
 
-build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc
+build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc build/layout/tia_core.gds
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build
@@ -23,6 +23,22 @@ spice/delay_line.sp: scripts/gen_delay_line.tcl
 
 benches/sequencer_cosim.inc benches/sequencer_top.inc benches/sequencer_gates_top.inc &: scripts/gen_sequencer_netlists.tcl
 	tclsh scripts/gen_sequencer_netlists.tcl
+
+.PHONY: layout layout-png
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+build/layout/tia_core.gds: layout/tia_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_core.tcl < /dev/null
+	test -s $@
+
+# TIA core drawn, then checked and resimulated on its extraction
+layout: build/layout/tia_core.gds
+	signoff run signoff/tia-core.toml
+
+layout-png: build/layout/tia_core.gds
+	$(PYTHON_EXE) layout/tia_core_png.py
 
 # whole circuit at typical, then at the slow and fast corners
 tt: build

@@ -28,7 +28,8 @@ proc edge {k} {
     return [lindex $edges [expr {$k - 1}]]
 }
 
-puts "code_error = [expr {[lindex $flag end] > $level ? 1 : 0}]"
+set code_error [expr {[lindex $flag end] > $level ? 1 : 0}]
+puts "code_error = $code_error"
 
 # Selected taps from the select lines at the end of the run
 lassign [measure::signal $codes 1] code_times
@@ -44,9 +45,15 @@ proc selected {codes first count at} {
     return [expr {[llength $found] == 1 ? [lindex $found 0] : -1}]
 }
 set end [lindex $code_times end]
-puts "stage1_tap = [selected $codes 0 20 $end]"
-puts "stage2_tap = [selected $codes 20 24 $end]"
-puts "stage3_tap = [selected $codes 44 28 $end]"
+set taps [list [selected $codes 0 20 $end] [selected $codes 20 24 $end] [selected $codes 44 28 $end]]
+foreach stage {1 2 3} tap $taps {
+    puts "stage${stage}_tap = $tap"
+}
+
+# A ring closed on a code that raised code_error, or on a stage with no single selected tap,
+# injects at no latched period, so such a sample prints no injection error and fails its row.
+set decoded [expr {!$code_error && -1 ni $taps}]
+puts "decoded = $decoded"
 
 # Stage-3 codes as the sequencer reads them: the rising code just before edge 11, the falling
 # code just before edge 12. The bank's outputs are read with the sequencer's C3 of 0.
@@ -80,7 +87,9 @@ puts "rail_shift_uv = [expr {($ring_rail - $latch_rail) * 1e6}]"
 # rising and falling loop delays weigh equally
 set inject [measure::crossings_between $times $clock $level rising $ring_start]
 set last [expr {1 + 2 * (([llength $inject] - 2) / 2)}]
-puts "inj_error_ppm = [dict get [measure::period_error $inject $series_hz 1 $last] error_ppm]"
+if {$decoded} {
+    puts "inj_error_ppm = [dict get [measure::period_error $inject $series_hz 1 $last] error_ppm]"
+}
 puts "inj_periods = [expr {$last - 1}]"
 
 # The same against the square on CLK_REF, whose period the sweeps of the input move: its mean
@@ -88,7 +97,9 @@ puts "inj_periods = [expr {$last - 1}]"
 set input [measure::period_error $edges $series_hz 0 [expr {[llength $edges] - 1}]]
 set input_hz [expr {1.0 / [dict get $input period_s]}]
 puts "input_ppm = [dict get $input error_ppm]"
-puts "inj_vs_input_ppm = [dict get [measure::period_error $inject $input_hz 1 $last] error_ppm]"
+if {$decoded} {
+    puts "inj_vs_input_ppm = [dict get [measure::period_error $inject $input_hz 1 $last] error_ppm]"
+}
 
 # rising against falling loop delay, from the ring output's high and low times
 set rises [measure::crossings_between $times $out $level rising $ring_start]

@@ -6,7 +6,7 @@ Whole macro in power-down, sequencer as its synthesised gates
 .include $ROOT/spice/power_control.sp
 .include $ROOT/spice/period_latch.sp
 
-* supplies, 0.5 ohm in each rail; the macro's VDD and VDRV currents are what is measured
+* supplies, 0.5 ohm in each rail; the current of every pin is measured
 Vdd vdd_source 0 {vdd}
 Rvdd vdd_source VDD 0.5
 Vss vss_source 0 0
@@ -14,10 +14,10 @@ Rvss vss_source VSS 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* the reference current stays on from its own rail and returns through VSS
+* reference current from its own bench rail; it stops while PD is high, as the
+* system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
-Iref ref_rail IREF {10u*iref_tol}
-Rref_shunt ref_rail IREF 10Meg
+Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
 
 * crystal with pads and board wiring (1 pF each, estimates)
 Lm XI m1 25.3m
@@ -47,12 +47,23 @@ tran 1n 2u 0 10n uic
 * settled leakage, averaged over the last microsecond
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran idrv avg i(Vdrv) from=1u to=2u
-let ipd_ua = -(idd + idrv) * 1e6
+* The stopped reference and V(IREF) can be exactly 0, which a meas would report as a
+* failure, so both are read from the vectors at the end of the run
+let last = length(time) - 1
+let reference_current = i(Vref_rail)
+let reference_voltage = v(IREF)
+let ireference = reference_current[last]
+let iref_pin_v = reference_voltage[last]
+* VDRV can take current back from the clamped XO, so every pin counts by its magnitude
+let ipd_ua = (abs(idd) + abs(idrv) + abs(ireference)) * 1e6
 let ivdd_ua = -idd * 1e6
 let ivdrv_ua = -idrv * 1e6
+let iref_ua = -ireference * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "ivdd_ua = $&ivdd_ua"
 echo "ivdrv_ua = $&ivdrv_ua"
+echo "iref_ua = $&iref_ua"
+echo "iref_pin_v = $&iref_pin_v"
 rusage totiter tranpoints traniter trantime
 .endc
 .end

@@ -22,9 +22,9 @@ rtia vdd_tia vss 1Meg
 rseq vdd_seq vss 1Meg
 cpd_seq pd_seq vss 30f
 
-* the reference stays on from its own rail and returns through VSS
+* reference current, stopped while PD is high as the system's bias block is
 vref ref_rail 0 {vsup}
-iref ref_rail iref {10u*iref_tol}
+gref ref_rail iref ref_rail pd_in {10u*iref_tol/vsup}
 xbias vdd_mir vdd_line vss vss iref vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 
 * driver and Pierce core with the sequencer's outputs at 0 V
@@ -50,17 +50,20 @@ meas tran imir avg i(vmir) from=1u to=2u
 meas tran idrvd avg i(vdrvd) from=1u to=2u
 meas tran idrv avg i(vdrv) from=1u to=2u
 meas tran ipie avg i(vpie) from=1u to=2u
+meas tran iref avg i(vref) from=1u to=2u
 let power_na = -ipc*1e9
 let mirror_na = -imir*1e9
 let driver_vdd_na = -idrvd*1e9
 let driver_vdrv_na = -idrv*1e9
 let pierce_na = -ipie*1e9
-let always_on_ua = (power_na + mirror_na + driver_vdd_na + driver_vdrv_na + pierce_na)/1000
+let reference_na = -iref*1e9
+let always_on_ua = (power_na + mirror_na + driver_vdd_na + driver_vdrv_na + pierce_na + reference_na)/1000
 echo "power_na = $&power_na"
 echo "mirror_na = $&mirror_na"
 echo "driver_vdd_na = $&driver_vdd_na"
 echo "driver_vdrv_na = $&driver_vdrv_na"
 echo "pierce_na = $&pierce_na"
+echo "reference_na = $&reference_na"
 echo "always_on_ua = $&always_on_ua"
 meas tran xi_v avg v(xi) from=1u to=2u
 meas tran xo_v avg v(xo) from=1u to=2u

@@ -12,10 +12,10 @@ Rvss vss_source VSS 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail
+* reference current from its own bench rail; it stops while PD is high, as the
+* system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
-Iref ref_rail IREF {10u*iref_tol}
-Rref_shunt ref_rail IREF 10Meg
+Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
 
 * crystal with pads and board wiring (1 pF each, estimates), ammeter in the motional arm
 Lm XI m1 25.3m

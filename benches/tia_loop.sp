@@ -24,14 +24,14 @@ xrfn brk vdd fb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u p
 xrfp brk vss fb vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 cwfb fb vss 5f
 
-* XI side: crystal C0 to XO, which the driver holds at VSS through about 100 ohm.
+* XI side: crystal C0 to XO, which the driver's START switch holds at VSS through about 15 ohm.
 * Pads and board wiring of 1 pF each on XI and on XO are estimates.
 c0 xi xo 5p
 cpadxi xi vss 1p
 cboardxi xi vss 1p
 cpadxo xo vss 1p
 cboardxo xo vss 1p
-rxo xo vss 100
+rxo xo vss 15
 
 * OUT side as in the tia: select switch, coupling capacitor and gain stage input
 xscn out vdd cin vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -6,6 +6,8 @@
 vdd vdd_in 0 {vsup}
 rvdd vdd_in vdd 0.5
 rvss vss 0 0.5
+vdrv vdrv_in 0 {0.76*vdrv_tol}
+rvdrv vdrv_in vdrv 0.5
 
 * controls, calibrating: enabled, not held, not in RUN
 ven en_in 0 {vsup}
@@ -33,8 +35,16 @@ cpadxi xi vss 1p
 cboardxi xi vss 1p
 cpadxo xo vss 1p
 cboardxo xo vss 1p
-* the driver holds XO at VSS through about 100 ohm while the TIA calibrates
-rxo xo vss 100
+* Neighbours on XI and XO as the TIA calibrates. The driver holds XO at VSS through
+* its START switch (STEP high, EN, CLAMP and CLK low) and the Pierce core is idle on
+* the mirror's bias.
+vstep step_in 0 {vsup}
+rstep step_in step 1k
+xdriver vdd vss vdrv vss vss step vss vss xi xo injection_driver
+vref ref_rail 0 {vsup}
+iref ref_rail iref {10u*iref_tol}
+xbias vdd vdd vss en iref vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
+xpierce vdd vss vss vss vss vbn3 vbp3 xi xo pierce_core
 
 * rsil noise check: the eight R_F segments alone, against the thermal noise
 * of an ideal 10 kOhm resistor at the same temperature

@@ -5,6 +5,12 @@ Two readings of the plan before design work, each with only the specification,
 the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
 A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
 The whole-circuit runs of the reworked design gave H1.
+A third reading, of the reworked line, the blocks around it, the measurements
+and the plan revised again, gave L1 to L5, B1 to B5, V1 to V3, P1 to P5 and
+M1. The table holds those that this design acts on so far (B2, B4, B5, V1 and
+P5). L1 to L5, B1, B3, V2, V3, P1 to P4 and M1 concern the delay line, the
+Pierce core's amplitude loop and the post scripts' edge picking, and have no
+fix in this design yet.
 Each row names the run or test that covers the case in this project, or says
 plainly that none does yet.
 
@@ -282,3 +288,38 @@ plainly that none does yet.
      - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
        and ``line`` through ``inj_error_ppm`` (make mc); calibration_error and
        ring_against_latch stand in signoff/pending.
+   * - B2
+     - In power-down the mirror's input branch still passes IREF to VSS (10 uA
+       at the bench, 11 uA at fast), and pd counted only VDD and VDRV.
+     - critical
+     - The reference is off in power-down; every bench with PD stops its
+       reference while PD is high, and pd counts every pin's current (see P5).
+     - ``pd`` at fast holds ``powerdown_current``: 1.39 uA with VDD, VDRV and
+       IREF each counted by magnitude, 0 uA at IREF (run b2-pd-fast).
+   * - B5
+     - TIA jitter 95.2 ps at ff and 91.2 ps at ss, 1.08 V, 85 C, against 90 ps,
+       while CI judged only the three corners.
+     - critical
+     - Core inverter 1.5 times wider, the driver's START switch (which holds XO
+       while the TIA calibrates) four times wider; tia_noise runs with the real
+       driver and an idle Pierce core.
+     - ``tia_noise`` and ``tia_loop`` on the extracted core at ss and ff with
+       1.08 V and 85 C (rows tia_jitter_hot_low and tia_phase_margin_hot_low):
+       85.7 and 86.7 ps, 84.1 and 83.8 deg (run x-crossings-tia).
+   * - V1
+     - line_post printed the injection error whatever code_error said, so a
+       sample that never decoded could pass injection_error_mismatch.
+     - critical
+     - line_post prints ``decoded``, and no injection error unless code_error
+       stayed low and each stage has exactly one selected tap.
+     - tests/line_post.test: the post script on synthetic runs that decoded,
+       raised code_error, lack a tap or select two.
+   * - P5
+     - Opening the IREF branch cannot stop a current source: the bench's ideal
+       source drives the open pin above the rail or into VDD through a
+       junction.
+     - major
+     - The reference is off in power-down, as the README states; the
+       benches' reference stops while PD is high; pd prints V(IREF) and each
+       pin's current.
+     - ``pd`` at fast: ``iref_ua`` 0, ``iref_pin_v`` 0.3 mV (run b2-pd-fast).

@@ -8,8 +8,8 @@ XMPE enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=
 * input, a wide-swing cascode biased by its own rppd (low TC, unlike rhigh, which
 * pushed the cascodes out of saturation when cold). IREF sits IR above the unit
 * device's gate and serves as the cascode gate, so the unit device runs at a low,
-* fixed drain voltage that every copy repeats. IREF only ever returns to VSS, so the
-* reference may stay on in power-down
+* fixed drain voltage that every copy repeats. The reference must be off in
+* power-down, because this branch passes whatever IREF carries to VSS
 XRIN IREF ngate VSS rppd w=0.5e-6 l=24e-6 m=1
 XMCI ngate IREF nsrc VSS sg13_lv_nmos w=16u l=1u ng=2 as=3.04p ad=5.44p ps=19.04u pd=32.68u
 XMNI nsrc ngate VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

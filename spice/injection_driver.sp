@@ -46,8 +46,9 @@ XMNXI XI ngi VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.36p ps=10.68u 
 XMPXO XO pgo VDRV VDD sg13_lv_pmos w=240u l=0.3u ng=32 as=42.84p ad=40.8p ps=279u pd=270.4u
 XMNXO XO ngo VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.36p ps=10.68u pd=6.68u
 
-* START step, XO to VSS (about 60 ohm)
-XMST XO STEP VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.36p ps=10.68u pd=6.68u
+* START step, XO to VSS (about 15 ohm). It holds XO while the TIA calibrates, and its
+* channel noise reaches XI through C0, so it is four times wider than the step needs
+XMST XO STEP VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=6.12p ad=5.44p ps=30u pd=26.7u
 
 * power-down clamps, about 2 kOhm each so leftover ringing decays within the power-down time
 XRCI XI ci VSS rhigh w=1e-6 l=1.3e-6 m=1

@@ -72,11 +72,11 @@ XMRF_N core_out core_en fb VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p 
 XMRF_P core_out core_enb fb VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * dummy core, diode-connected, on in HOLD so that the supply load stays put
-XMDN dummy dummy dsn VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMDP dummy dummy VDD VDD sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XMDN dummy dummy dsn VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=13.3p ad=11.4p ps=79.7u pd=64.6u
+XMDP dummy dummy VDD VDD sg13_lv_pmos w=300u l=0.5u ng=60 as=58.9p ad=57p ps=337u pd=322.8u
 * footer split in two so that the stack cuts its leakage in power-down
-XMDE1 dsn dummy_en dsm VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XMDE2 dsm dummy_en VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMDE1 dsn dummy_en dsm VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25p ad=22.8p ps=145u pd=129u
+XMDE2 dsm dummy_en VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25p ad=22.8p ps=145u pd=129u
 
 * gain stage input select: core output while calibrating, XI in RUN. The core
 * side is wide because its thermal noise adds directly to the core's output

@@ -44,13 +44,16 @@ Every figure below is from the schematic (no layout exists yet) with estimated w
 | Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
 | Stage 1 span (ns) | at least 115 | 155.1 | 186.3 | 135.0 | chain, lead-chain-* |
 | Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.87 / 2.99 | 3.46 / 3.16 | 2.63 / 2.64 | chain, lead-chain-* |
-| TIA rms edge jitter, estimated from .noise (ps) | at most 90 | 76.2 | 81.7 | 79.9 | tia_noise, doc/tia.md |
-| TIA loop phase margin (deg) | at least 55 | 83.6 | 85.5 | 83.9 | tia_loop, doc/tia.md |
+| TIA rms edge jitter, estimated from .noise, extracted core (ps) | at most 90 | 69.2 | 77.3 | 71.4 | tia_noise, run x-noise-corners |
+| The same at 1.08 V and 85 C, ss / ff (ps) | at most 90 | | 85.7 | 86.7 | tia_noise, run x-crossings-tia |
+| TIA loop phase margin, extracted core (deg) | at least 55 | 84.0 | 84.7 | 84.9 | tia_loop, run x-loop-corners |
+| The same at 1.08 V and 85 C, ss / ff (deg) | at least 55 | | 84.1 | 83.8 | tia_loop, run x-loop-corners |
 | TIA alone: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.5 / 0.9 | 6.5 / 2.8 | -2.6 / 0.0 | tia_step, doc/tia.md |
 | TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.0 | tia_step, doc/tia.md |
-| Power-down current (uA) | at most 2 at fast | | | 1.12 | pd, run tgpd-fast |
-| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.17 | pd_release, run tgrel-fast |
-| Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release, lead-release-fast |
+| Power-down current, VDD, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.39 | pd, run b2-pd-fast |
+| Current at IREF in power-down, reference stopped (uA) / V(IREF) (mV) | | | | 0 / 0.3 | pd, run b2-pd-fast |
+| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.34 / 0.28 | pd_release, run b2-rel-fast |
+| Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release, run b2-rel-fast |
 | Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal, doc/tia.md |
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
@@ -59,14 +62,33 @@ The whole-circuit bench `top` (START to the end of injection) has not been run o
 
 ## Getting started
 
-The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
+The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, netgen, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
 
 ```
 make tt      # whole circuit at typical, START to the end of injection (hours of CPU)
 make test    # Tcl measurement tests, ending with 'N passed, N failed'
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDRV | supply | drive reference for the injection driver, about 0.76 V |
+| IREF | input | reference current, 10 uA nominal, sunk to VSS by the bias mirror. The reference must be off while PD is high, because a current source cannot be stopped by a switch in the macro's branch; the system's bias block powers down with the macro |
+| START | input | rising edge starts the crystal, at least 50 ns after PD falls |
+| PD | input | power-down, high for at least 0.5 ms between runs |
+| XI, XO | analog | crystal pins |
+| CLK_OUT | output | the squared oscillation |
+| READY | output | high once the Pierce core has taken over |
+
+## TIA core layout
+
+The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic from the kit's devices, and every bench of the macro simulates its extraction (capacitance only). doc/tia.md describes the layout.
+
+![tia_core layout](doc/tia_core.png)
 
 ## Repository
 
@@ -74,10 +96,11 @@ make test    # Tcl measurement tests, ending with 'N passed, N failed'
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; `delay_line.sp` is generated by `scripts/gen_delay_line.tcl` |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| layout/ | the Magic script that draws the TIA core, and the KLayout script that renders its picture; the GDS and the extraction stay in build/ |
 | benches/ | ngspice testbenches and their Tcl post scripts; the sequencer's bindings (`sequencer_*.inc`) are generated by `scripts/gen_sequencer_netlists.tcl` |
 | scripts/ | Tcl measurement code, the netlist generators, the synthesis and flow scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | Tcl tests of the measurement code |
+| signoff/ | the sign-off configurations (the macro's, and the drawn TIA core's), the locked limits and the pending list |
+| tests/ | Tcl tests of the measurement code and the line's post script; the planted faults in tests/faults/ |
 | doc/ | design notes, the design review, the failure notes and the records of the long runs (crossings, line mismatch) |
 
 ## CPU time of the benches

@@ -142,4 +142,16 @@ The two span misses were mended by larger ramp capacitors, 7.1 um instead of 6.9
 | Stage 3 span (stage-2 elements) | 2.99 | 3.16 | 2.64 | 3.66 | 2.35 |
 | Fine element (ps) | 99.2 | 151.6 | 69.7 | 102.9 | 69.7 |
 
-Every span row is now met at these corners. The other crossings were not rerun on the larger capacitors. The fine element and the TIA's jitter at 1.08 V and 85 C are not mended and stand in signoff/pending.
+Every span row is now met at these corners. The other crossings were not rerun on the larger capacitors. The fine element is not mended and stands in signoff/pending.
+
+The TIA's jitter at 1.08 V and 85 C was mended by a core inverter 1.5 times wider and a START switch four times wider in the driver, which holds XO while the TIA calibrates (failure notes, TIA jitter). The core is now drawn, and tia_noise has the real driver and an idle Pierce core on XI and XO. tia_noise and tia_loop were rerun at all five crossings on the extracted core on 2026-12-21 (run x-crossings-tia):
+
+| Figure | Bench | Limit | slow_hot | fast_hot_low | fast_cold | slow_rc_best | fast_rc_worst |
+|---|---|---|---|---|---|---|---|
+| Loop phase margin (deg) | tia_loop | at least 55 | 84.1 met | 83.8 met | 84.5 met | 83.6 met | 85.8 met |
+| Unity-gain frequency (MHz) | tia_loop | no row | 12.5 | 16.1 | 26.5 | 21.3 | 12.5 |
+| rms edge jitter, from .noise (ps) | tia_noise | at most 90 | 85.7 met | 86.7 met | 68.7 met | 80.3 met | 63.9 met |
+| Ringing pull (ppm) | tia_noise | no row | 158.6 | 119.3 | 54.2 | 63.3 | 180.6 |
+| Supply current (mA) | tia_noise | no row | 1.20 | 2.25 | 4.39 | 0.93 | 3.99 |
+
+The sign-off holds the jitter and the phase margin at slow_hot and fast_hot_low as rows. The ringing pull reaches 180.6 ppm at fast_rc_worst, where rsil is high against fast transistors, against the 150 ppm that the error budget gives it; the calibration bench holds the pull to 200 ppm at the three corners only. tia_step was not rerun at the crossings.

@@ -70,6 +70,18 @@ A buffer between each tap and its leg and bank switch loads every tap alike, and
 
 **The hold ended before the TIA had settled.** Once the bias mirror drove the starving devices fully on in power-down, the TIA's four-cell hold timer ran fast while the bias came up, and the hold lasted 19 ns instead of about 30. In the calibration run at typical (2026-12-20, before the fix) the CLK_REF periods over edges 3 to 8 were up to 0.6 ns short of the crystal's zero-crossing period while the gain stage's baseline settled. The timer cells now carry larger timing capacitors (cside 9u), and the hold is 51 ns in tia_step at typical.
 
+## TIA jitter
+
+**The TIA's jitter missed 90 ps at 1.08 V and 85 C.** The crossings record gave 95.2 ps at ff and 91.2 ps at ss there, against 76 to 82 ps at the three corners. Most of the rise is the supply. The START step is VDD + V_M, so the ringing current at 1.08 V is about 18% below that at 1.32 V, and the jitter rises by as much. A breakdown of the integrated .noise at ff, 1.08 V, 85 C (a scratch copy of the tia_noise run, 2026-12-21) put 40% of the squarer-input noise power in the core inverter, 37% in R_F and 14% in the 100 ohm resistor that stood in for the driver holding XO, whose noise reaches XI through C0. The core is now 1.5 times wider at the same length, and the driver's START switch, which holds XO while the TIA calibrates, is four times wider (about 15 ohm). The TIA's supply current at typ went from 1.44 to 2.29 mA. tia_noise now has the real driver and an idle Pierce core on XI and XO in place of the resistor. The Pierce amplifier's gate adds to the capacitance at XI, so the real neighbours cost about 3.5 ps against the resistor. On the extracted core the jitter is 85.7 ps at ss and 86.7 ps at ff, 1.08 V, 85 C (run x-crossings-tia), and both crossings are rows of the sign-off.
+
+## Power-down
+
+**pd counted two of the macro's three supply pins.** The bench summed the currents of VDD and VDRV while its reference stayed on, and the mirror's input branch passes IREF to VSS, so the macro drew 10 to 11 uA at its IREF pin that no figure showed. Opening the branch cannot stop a current source, because the bench's ideal source would then drive the pin above the rail, or into VDD through a junction. The reference must be off in power-down, as the system's bias block powers down with the macro. Every bench with PD now stops its reference while PD is high, and pd prints the current of every pin and V(IREF). At fast it gives 1.30 uA from VDD, 0.09 uA back into VDRV from the clamped XO, no current at IREF and 0.3 mV on the pin. With every pin counted by its magnitude that is 1.39 uA (run b2-pd-fast), against 1.12 uA before the wider TIA core and START switch.
+
+## Measurements
+
+**The line's post script passed samples that never decoded.** line_post printed inj_error_ppm whatever code_error said, and the sequencer closes the ring on an invalid code, so a sample that raised code_error could still meet injection_error_mismatch. The script now prints decoded, and it prints no injection error unless code_error stayed low and every stage has exactly one selected tap. tests/line_post.test runs it on synthetic runs, decoded and not.
+
 ## Whole circuit
 
 **The Pierce core's detector coupling fed the TIA during calibration.** The Pierce core couples XI onto its amplitude detector through 2 pF, and with the core off the detector side is tied to the rail through about 84 kOhm. The START step on XI then drove about 7 uA through that high-pass, decaying over about 170 ns, into the TIA that has to read a ringing current of about 1.2 uA. In the whole circuit at typical the CLK_REF periods were 1,167 ps short of the crystal's on the first edge after the TIA's release and still 108 ps short on the period stage 3 latched, stage 3 fell out of range, and code_error was raised (calibration, 2026-12-21); the TIA's own bench, which has no Pierce core, gave a few ps. With the Pierce core attached to that bench the same periods came out 3.4 ns to 64 ps long. A transmission gate now opens the coupling while EN is low, with its open side grounded (left floating, it stopped the pd bench at fast), and the bench with the Pierce core attached gives 3.6, 2.6 and 2.1 ps on the periods that stages 1, 2 and 3 latch (typ). Shorting the load capacitors' floating bottom plates was tried first and changed nothing.

@@ -10,8 +10,8 @@ Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain s
 
 | Part | Devices | Why |
 |---|---|---|
-| Core inverter | N 40u/0.5u, P 200u/0.5u, 5u fingers | gm about 15 mS at about 1.1 mA at typ, open-loop gain above 30, trip point near VDD/2 |
-| Core footer | N 80u/0.13u | about 20 mV drop. With EN low the PMOS lifts OUT to VDD, so no header is needed |
+| Core inverter | N 60u/0.5u, P 300u/0.5u, 5u fingers | gm about 22 mS at about 2 mA at typ, open-loop gain above 30, trip point near VDD/2; the width holds the jitter at 1.08 V and 85 C |
+| Core footer | N 120u/0.13u | about 20 mV drop. With EN low the PMOS lifts OUT to VDD, so no header is needed |
 | R_F | 8 x rsil 0.5u x 184.5u | 20 kOhm, segmented for the meander's distributed capacitance |
 | Hold switch | N 5u, P 10u | settles the held input in a few ns |
 | R_F switch | N 8u, P 16u | opens FB whenever the core is off |
@@ -24,7 +24,7 @@ Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain s
 | Hold timer | rppd 0.5u x 113u, cap_cmim 25.8u x 25.8u (1 pF), two inverters | release 33 to 54 ns after EN |
 | Output arming | AOI latch on act and s2o | the first CLK_REF edge is always one the crystal made |
 
-The whole block has 88 MOS devices (81 in `tia` and 7 in `tia_core`), 12 resistors and 5 cap_cmim. The VBN and VBP pins are no longer used inside the block.
+The whole block has 88 MOS devices in its schematic (81 in `tia` and 7 in `tia_core`), 12 resistors and 5 cap_cmim. The extracted core has 129, because every finger and dummy is its own device there. The VBN and VBP pins are no longer used inside the block.
 
 ## Operation
 
@@ -44,19 +44,32 @@ That also means the squarer latch can rest either way while held. If it rests hi
 
 The keeper sets how far from the centre of the swing the squarer trips, and that distance matters more than it seems. The TIA loads the crystal to a Q of about 1,900 at slow, so the ringing decays by about 0.17% per cycle. An edge that trips at a fraction x of the amplitude moves later by about x / (2 pi f) times that decay in every cycle, and so does every period. With the first keeper (0.3u/1u) the squarer tripped at +0.74 and -0.42 of the peak swing at slow, and every period after the settling was 20 ps (rising) and 45 ps (falling) longer than the crystal's. The keeper is now 0.15u/4u, which brings both errors to a few ps. Its hysteresis of about 40 mV at slow is still about 70 times the rms noise at the squarer input there (0.56 mV).
 
+## Layout
+
+`tia_core` is drawn by `layout/tia_core.tcl` in Magic from the kit's device generators, and `make layout` draws it and runs its sign-off (`signoff/tia-core.toml`: DRC, LVS, and tia_loop on the extraction at every corner). The inverter's N and P devices sit in six alternating row pairs, so a gradient across the cell moves both alike, with a dummy finger at each row end, a substrate tap strip under every N row and a well tap strip under every P row. R_F is the schematic's eight rsil segments in one meander, with a metal tap at each joint, and a substrate ring runs round the cell with a wall between R_F and the transistors. IN is fed from the foot of the meander, next to the hold switch, by one metal2 trunk to the twelve gate bars. The cell is 34.4 x 189 um (6,501 um2), with 364 fF of extracted wiring capacitance, and the extraction is capacitance only.
+
+![tia_core layout](tia_core.png)
+
+The picture is rendered from the GDS by `layout/tia_core_png.py` (`make layout-png`).
+
 ## Results
 
-All figures are from the schematic with estimated wire loads, run on 2026-12-21. tia_step runs with trapezoidal integration at a 200 ps maximum step, like every bench with the crystal.
+tia_loop and tia_noise run on the extracted core, with the rest of the TIA and the neighbours as schematics (runs x-loop-corners and x-noise-corners, 2026-12-21). tia_noise has the injection driver holding XO through its START switch and an idle Pierce core on its mirror bias on XI and XO. The tia_step figures are from the schematic with estimated wire loads, before the core was widened and drawn (2026-12-21); tia_step runs with trapezoidal integration at a 200 ps maximum step, like every bench with the crystal.
+
+| Bench | Figure | typ | slow | fast | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C |
+|---|---|---|---|---|---|---|
+| tia_loop | pm_deg | 84.0 | 84.7 | 84.9 | 84.1 | 83.8 |
+| tia_loop | ugf_mhz | 17.8 | 17.4 | 16.4 | 12.5 | 16.1 |
+| tia_noise | jitter_ps | 69.2 | 77.3 | 71.4 | 85.7 | 86.7 |
+| tia_noise | ringing_pull_ppm | 102.6 | 90.5 | 134.9 | 158.6 | 119.3 |
+| tia_noise | vm_v | 0.575 | 0.509 | 0.658 | 0.516 | 0.527 |
+| tia_noise | input-referred noise (nA rms) | 4.85 | 4.86 | 5.58 | 5.41 | 5.51 |
+| tia_noise | TIA current (mA) | 2.29 | 0.94 | 3.99 | 1.20 | 2.25 |
+
+The last two columns are the crossings of low supply and high temperature with each process extreme, which gave the largest jitter (run x-crossings-tia), and CI holds them as rows.
 
 | Bench | Figure | typ | slow | fast |
 |---|---|---|---|---|
-| tia_loop | pm_deg | 83.6 | 85.5 | 83.9 |
-| tia_loop | ugf_mhz | 19.9 | 19.9 | 18.6 |
-| tia_noise | jitter_ps | 76.2 | 81.7 | 79.9 |
-| tia_noise | ringing_pull_ppm | 105.1 | 99.5 | 137.2 |
-| tia_noise | vm_v | 0.575 | 0.509 | 0.658 |
-| tia_noise | input-referred noise (nA rms) | 5.35 | 5.13 | 6.24 |
-| tia_noise | TIA current (mA) | 1.44 | 0.48 | 2.66 |
 | tia_step | hold_ns | 40.9 | 53.5 | 33.0 |
 | tia_step | clk_ref_stage1_ps (edges 5 to 6) | 1.4 | 6.1 | -0.5 |
 | tia_step | clk_ref_stage2_ps (edges 7 to 8) | 1.4 | 5.4 | -0.8 |
