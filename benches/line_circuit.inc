@@ -10,10 +10,11 @@ Rvdd vdd_source VDD 0.5
 Vss vss_source 0 0
 Rvss vss_source VSS 0.5
 
-* reference current from its own bench rail; it stops while PD is high, as the
-* system's bias block powers down with the macro
+* reference current from its own bench rail, with 10 MOhm of output resistance; the
+* source stops while PD is high, as the system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
 Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
+Rref_out ref_rail IREF 10Meg
 
 * CLK_REF, square at series resonance through a kit inverter
 Vclk clk_source 0 PULSE({vdd} 0 150n 200p 200p {half_period-200p} {2*half_period})
@@ -26,7 +27,7 @@ Rpd pd_source PD 1k
 Vstart start_source 0 PULSE(0 {vdd} 100n 1n 1n 20n 1)
 Rstart start_source START 1k
 
-Xpower VDD VSS PD PD_SEQ VDD_LINE VDD_TIA VDD_SEQ power_control
+Xpower VDD VSS VDD PD PD_SEQ VDD_LINE VDD_TIA VDD_SEQ power_control
 Xbias VDD VDD_LINE VSS BIAS_EN IREF VBN0 VBN1 VBN2 VBN3 VBP0 VBP1 VBP2 VBP3 bias_mirror
 Xline VDD_LINE VSS LINE_EN CLK_REF RING GATE FALL HALF POL SAMPLE VBN0 VBN1 VBN2 VBP0 VBP1 VBP2
 + BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 LAUNCH0 LAUNCH1 LAUNCH2 LAUNCH_N0 LAUNCH_N1 LAUNCH_N2

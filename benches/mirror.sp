@@ -12,7 +12,7 @@ iref ref_rail iref {10u*iref_tol}
 * the line's rail through its header, PD low
 vpd pd_in 0 0
 rpd pd_in pd 1k
-xpower vdd vss pd pd_seq vddl vdd_tia vdd_seq power_control
+xpower vdd vss vdd pd pd_seq vddl vdd_tia vdd_seq power_control
 
 * EN rises at 20 ns from a cold mirror
 ven en_in 0 dc {vsup} pwl(0 0 20n 0 20.2n {vsup})

@@ -9,15 +9,19 @@ Whole macro in power-down, sequencer as its synthesised gates
 * supplies, 0.5 ohm in each rail; the current of every pin is measured
 Vdd vdd_source 0 {vdd}
 Rvdd vdd_source VDD 0.5
+Vdda vdda_source 0 {vdd}
+Rvdda vdda_source VDDA 0.5
 Vss vss_source 0 0
 Rvss vss_source VSS 0.5
+Rvssa vss_source VSSA 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail; it stops while PD is high, as the
-* system's bias block powers down with the macro
+* reference current from its own bench rail, with 10 MOhm of output resistance; the
+* source stops while PD is high, as the system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
 Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
+Rref_out ref_rail IREF 10Meg
 
 * crystal with pads and board wiring (1 pF each, estimates)
 Lm XI m1 25.3m
@@ -35,7 +39,7 @@ Rpd pd_source PD 1k
 Vstart start_source 0 0
 Rstart start_source START 1k
 
-Xdut VDD VSS VDRV IREF START PD XI XO CLK_OUT READY period_latch
+Xdut VDD VSS VDDA VSSA VDRV IREF START PD XI XO CLK_OUT READY period_latch
 Cload_clk_out CLK_OUT 0 50f
 Cload_ready READY 0 10f
 
@@ -46,6 +50,7 @@ set num_threads=1
 tran 1n 2u 0 10n uic
 * settled leakage, averaged over the last microsecond
 meas tran idd avg i(Vdd) from=1u to=2u
+meas tran idda avg i(Vdda) from=1u to=2u
 meas tran idrv avg i(Vdrv) from=1u to=2u
 * The stopped reference and V(IREF) can be exactly 0, which a meas would report as a
 * failure, so both are read from the vectors at the end of the run
@@ -55,12 +60,14 @@ let reference_voltage = v(IREF)
 let ireference = reference_current[last]
 let iref_pin_v = reference_voltage[last]
 * VDRV can take current back from the clamped XO, so every pin counts by its magnitude
-let ipd_ua = (abs(idd) + abs(idrv) + abs(ireference)) * 1e6
+let ipd_ua = (abs(idd) + abs(idda) + abs(idrv) + abs(ireference)) * 1e6
 let ivdd_ua = -idd * 1e6
+let ivdda_ua = -idda * 1e6
 let ivdrv_ua = -idrv * 1e6
 let iref_ua = -ireference * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "ivdd_ua = $&ivdd_ua"
+echo "ivdda_ua = $&ivdda_ua"
 echo "ivdrv_ua = $&ivdrv_ua"
 echo "iref_ua = $&iref_ua"
 echo "iref_pin_v = $&iref_pin_v"

@@ -16,15 +16,17 @@ vss vss 0 0
 vpd pd_in 0 {vsup}
 rpd pd_in pd 1k
 
-xpower vdd_pc vss pd pd_seq vdd_line vdd_tia vdd_seq power_control
+xpower vdd_pc vss vdd_pc pd pd_seq vdd_line vdd_tia vdd_seq power_control
 rline vdd_line vss 1Meg
 rtia vdd_tia vss 1Meg
 rseq vdd_seq vss 1Meg
 cpd_seq pd_seq vss 30f
 
-* reference current, stopped while PD is high as the system's bias block is
+* reference current with 10 MOhm of output resistance, the source stopped while PD is
+* high as the system's bias block is
 vref ref_rail 0 {vsup}
 gref ref_rail iref ref_rail pd_in {10u*iref_tol/vsup}
+rref_out ref_rail iref 10Meg
 xbias vdd_mir vdd_line vss vss iref vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 
 * driver and Pierce core with the sequencer's outputs at 0 V

@@ -12,10 +12,11 @@ Rvss vss_source VSS 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail; it stops while PD is high, as the
-* system's bias block powers down with the macro
+* reference current from its own bench rail, with 10 MOhm of output resistance; the
+* source stops while PD is high, as the system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
 Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
+Rref_out ref_rail IREF 10Meg
 
 * crystal with pads and board wiring (1 pF each, estimates), ammeter in the motional arm
 Lm XI m1 25.3m
@@ -36,7 +37,7 @@ Rstart start_source START 1k
 
 * the macro's blocks that act before the first injection; the line and the Pierce core stay
 * off, so the sequencer's Q inputs and CLK_INJ are tied low
-Xpower VDD VSS PD pd_seq vdd_line vdd_tia vdd_seq power_control
+Xpower VDD VSS VDD PD pd_seq vdd_line vdd_tia vdd_seq power_control
 Xbias VDD vdd_line VSS bias_en IREF vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
 Xtia vdd_tia VSS tia_en tia_hold tia_run vbn0 vbp0 XI clk_ref tia
 Xdriver VDD VSS VDRV drv_en VSS step clamp PD XI XO injection_driver

@@ -1,5 +1,6 @@
 Pierce core with the crystal: negative resistance at run bias, envelope growth, release from drive
 
+.include $ROOT/spice/tia.sp
 .param vsup={vdd}
 .param lmot=25.3m cmot=10f rmot=100
 .param fser={1/(6.283185307*sqrt(lmot*cmot))}
@@ -10,8 +11,8 @@ Pierce core with the crystal: negative resistance at run bias, envelope growth, 
 * HOLD and the drivers fall at trel in the driven copy
 .param trel=0.5u
 
-* One copy of the core with its own supplies and bias mirror, so that every run below
-* shares one transient without disturbing the others
+* One copy of the core with its own supplies, bias mirror and TIA, so that every run
+* below shares one transient without disturbing the others
 .subckt rig xi xo vdd vss holdv=0 release=1
 vdd vsrc 0 {vsup}
 rvdd vsrc vdd 0.5
@@ -26,6 +27,13 @@ rhold holds hold 1k
 vloads loadss 0 {vsup}
 rloads loadss loads 1k
 xdut vdd vss en loads hold vbn3 vbp3 xi xo pierce_core
+
+* TIA on XI as in the macro: held while the drivers run, then in RUN, where XI
+* feeds its gain stage and loads the core with the idle TIA core's input
+vrun runs 0 pwl(0 {vsup-holdv} {release} {vsup-holdv} {release+200p} {vsup})
+rrun runs run 1k
+xtia vdd vss en hold run vss vdd xi clk_ref tia
+cclk clk_ref vss 20f
 
 * pad and board wiring, 1 pF each on XI and XO (estimates)
 cpadi xi 0 1p

@@ -10,7 +10,7 @@ rvss vss 0 0.5
 * PD falls at 200 ns through 1 kOhm with a 1 ns edge
 vpd pd_in 0 pwl(0 {vsup} 200n {vsup} 201n 0)
 rpd pd_in pd 1k
-xpower vdd vss pd pd_seq vdd_line vdd_tia vdd_seq power_control
+xpower vdd vss vdd pd pd_seq vdd_line vdd_tia vdd_seq power_control
 cpd_seq pd_seq vss 30f
 
 * Rail loads, estimates: the line's cells and ramp capacitors, the TIA, the
@@ -32,7 +32,7 @@ vpdo pd_off 0 {vsup}
 vlo line_off 0 0
 vto tia_off 0 0
 vso seq_off 0 0
-xoff vdd_off 0 pd_off pd_seq_off line_off tia_off seq_off power_control
+xoff vdd_off 0 vdd_off pd_off pd_seq_off line_off tia_off seq_off power_control
 
 .csparam vsup={vsup}
 .save v(pd) v(pd_seq) v(vdd) v(vdd_seq) v(vdd_line) v(vdd_tia) i(vddo) i(vlo) i(vto) i(vso)

@@ -5,18 +5,21 @@
 .include $ROOT/spice/power_control.sp
 .include $ROOT/spice/period_latch.sp
 
-* supplies, 0.5 ohm in each rail
+* supplies, 0.5 ohm in each rail; the analog pair comes from the same board supply
 Vdd vdd_source 0 {vdd}
 Rvdd vdd_source VDD 0.5
+Rvdda vdd_source VDDA 0.5
 Vss vss_source 0 0
 Rvss vss_source VSS 0.5
+Rvssa vss_source VSSA 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail; it stops while PD is high, as the
-* system's bias block powers down with the macro
+* reference current from its own bench rail, with 10 MOhm of output resistance; the
+* source stops while PD is high, as the system's bias block powers down with the macro
 Vref_rail ref_rail 0 {vdd}
 Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
+Rref_out ref_rail IREF 10Meg
 
 * crystal: Lm 25.3 mH, Cm 10 fF, Rm 100 ohm, C0 5 pF, with an ammeter in the motional arm
 Lm XI m1 25.3m
@@ -37,7 +40,7 @@ Rpd pd_source PD 1k
 Vstart start_source 0 PULSE(0 {vdd} 100n 1n 1n 20n 1)
 Rstart start_source START 1k
 
-Xdut VDD VSS VDRV IREF START PD XI XO CLK_OUT READY period_latch
+Xdut VDD VSS VDDA VSSA VDRV IREF START PD XI XO CLK_OUT READY period_latch
 Cload_clk_out CLK_OUT 0 50f
 Cload_ready READY 0 10f
 

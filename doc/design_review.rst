@@ -296,6 +296,22 @@ plainly that none does yet.
        reference while PD is high, and pd counts every pin's current (see P5).
      - ``pd`` at fast holds ``powerdown_current``: 1.39 uA with VDD, VDRV and
        IREF each counted by magnitude, 0 uA at IREF (run b2-pd-fast).
+   * - B4
+     - tia_step stood an ideal switch and a pulse source in for the driver, and
+       pierce had no TIA on XI. The whole circuit latched rising stage-3
+       periods 84 / 35 / 60 ps short (typ / slow / fast) while the TIA alone
+       gave a few ps.
+     - major
+     - tia_step has the real driver and an idle Pierce core on XI and XO, and
+       pierce the TIA in RUN (whose 2 pF RUN coupling loaded the Pierce core
+       and is now 0.2 pF). The disturbance's path was the line's current
+       bursts on the shared rails, through C0 into XI; the TIA, driver and
+       Pierce core now have their own supply pair (VDDA, VSSA), reviewed as A1
+       to A4 below.
+     - ``calibration`` holds stage3_period_rise: +9.9 / +6.4 / +0.1 ps (runs
+       pshunt-typ, -slow, -fast); ``tia_step`` 1.4 / 5.0 / -1.5 ps (runs
+       b4-tstep3-*); ``pierce`` rneg_ratio 3.59 / 3.86 / 3.29 (runs
+       b4-pierce2-*).
    * - B5
      - TIA jitter 95.2 ps at ff and 91.2 ps at ss, 1.08 V, 85 C, against 90 ps,
        while CI judged only the three corners.
@@ -323,3 +339,49 @@ plainly that none does yet.
        benches' reference stops while PD is high; pd prints V(IREF) and each
        pin's current.
      - ``pd`` at fast: ``iref_ua`` 0, ``iref_pin_v`` 0.3 mV (run b2-pd-fast).
+
+The analog supply pair that B4's fix brought was read by one reviewer with only
+the specification, the plan, the netlists and the change, by reading and
+arithmetic. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - A1
+     - The split helps only while VDDA and VSSA share no impedance with VDD and
+       VSS before the pins. Tied together on chip, the line's bursts reach XI
+       again (-84 ps at typ with one pair).
+     - major
+     - The README requires pads and bond wires of their own, meeting VDD and VSS
+       only at the board supply, with at most 50 mOhm shared in each path.
+     - Cuts of ``calibration`` to 1.35 us with 50 mOhm shared before the split:
+       -4.0 / -5.6 ps at typ and +2.5 / +2.0 ps at slow on the stage-3 periods
+       (runs shared-typ, shared-slow).
+   * - A2
+     - VBN3 is made against VSS and used by the Pierce core against VSSA, about
+       2 mV apart at ff during injection, 2 to 2.5% of the start bias.
+     - minor
+     - None yet: the detector's ratios cancel to first order and the offset is
+       under 0.3 mV after READY.
+     - None; the pierce bench has one rail.
+   * - A3
+     - The TIA's header sits on VDDA and is driven from a buffer on VDD. With
+       VDDA up and VDD down, the TIA's rail is on in power-down; with VDDA 100
+       mV above VDD, the header leaks about 2.3 uA at ff.
+     - minor
+     - The README makes VDD and VDDA one supply, applied and removed together.
+       A PD buffer on VDDA for the header is not added yet.
+     - None; ``power_up`` ties VDDA to VDD (signoff/pending, supply_sequencing).
+   * - A4
+     - VDRV ahead of VDDA forward-biases the driver's PMOS sources into their
+       wells on VDDA.
+     - minor
+     - The README requires that VDRV does not come up before VDDA.
+     - None (signoff/pending, supply_sequencing).
+

@@ -1,11 +1,14 @@
 * period_latch: quick-start crystal oscillator macro
-.subckt period_latch VDD VSS VDRV IREF START PD XI XO CLK_OUT READY
+.subckt period_latch VDD VSS VDDA VSSA VDRV IREF START PD XI XO CLK_OUT READY
 
 * power switches and the sequencer's reset after power-up
-Xpower VDD VSS PD pd_seq vdd_line vdd_tia vdd_seq power_control
+Xpower VDD VSS VDDA PD pd_seq vdd_line vdd_tia vdd_seq power_control
 
 Xbias VDD vdd_line VSS bias_en IREF vbn0 vbn1 vbn2 vbn3 vbp0 vbp1 vbp2 vbp3 bias_mirror
-Xtia vdd_tia VSS tia_en tia_hold tia_run vbn0 vbp0 XI clk_ref tia
+* The TIA, the driver and the Pierce core are on the analog pair VDDA and VSSA. XI sits at
+* the TIA's trip point and XO on the driver's ground, so the line's current bursts on
+* VDD and VSS would otherwise drive the crystal's C0 and move CLK_REF's edges.
+Xtia vdd_tia VSSA tia_en tia_hold tia_run vbn0 vbp0 XI clk_ref tia
 Xline vdd_line VSS line_en clk_ref ring gate fall half pol sample vbn0 vbn1 vbn2 vbp0 vbp1 vbp2
 + bank0 bank1 bank2 bank_n0 bank_n1 bank_n2 launch0 launch1 launch2 launch_n0 launch_n1 launch_n2
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
@@ -23,8 +26,8 @@ Xline vdd_line VSS line_en clk_ref ring gate fall half pol sample vbn0 vbn1 vbn2
 + mid_n9 mid_n10 mid_n11 mid_n12 mid_n13 mid_n14 mid_n15 mid_n16 mid_n17 mid_n18 mid_n19 q0 q1 q2 q3
 + q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 ring_out
 + clk_inj delay_line
-Xdriver VDD VSS VDRV drv_en clk_inj step clamp PD XI XO injection_driver
-Xpierce VDD VSS pierce_en loads pierce_hold vbn3 vbp3 XI XO pierce_core
+Xdriver VDDA VSSA VDRV drv_en clk_inj step clamp PD XI XO injection_driver
+Xpierce VDDA VSSA pierce_en loads pierce_hold vbn3 vbp3 XI XO pierce_core
 
 * the sequencer is the logic of the macro; decks bind it to d_cosim or to its gates
 Xsequencer vdd_seq VSS clk_ref clk_inj START pd_seq q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
@@ -47,9 +50,9 @@ Xsequencer vdd_seq VSS clk_ref clk_inj START pd_seq q0 q1 q2 q3 q4 q5 q6 q7 q8 q
 + sequencer
 
 * clock output buffer, on the TIA's rail so it does not float in power-down
-XMN1 clk_out_n clk_ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN1 clk_out_n clk_ref VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP1 clk_out_n clk_ref vdd_tia vdd_tia sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN2 CLK_OUT clk_out_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2 CLK_OUT clk_out_n VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 CLK_OUT clk_out_n vdd_tia vdd_tia sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire estimates on the long control and clock nets

@@ -82,8 +82,12 @@ XMDE2 dsm dummy_en VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=25p ad=22.8p ps=
 * side is wide because its thermal noise adds directly to the core's output
 XMSC_N core_out runb cin VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMSC_P core_out RUN cin VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSR_N XI rsw cin VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSR_P XI rswb cin VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSR_N XI rsw xrun VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSR_P XI rswb xrun VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSG xrun rswb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* RUN coupling, 0.2 pF. Through the 2 pF alone, the self-biased gain stage loaded XI
+* resistively and cut the Pierce core's negative resistance by a fifth at fast
+XCR xrun cin cap_cmim w=11.5u l=11.5u
 
 * coupling capacitor, 2 pF against about 0.5 pF at the gain stage input
 XCC cin g cap_cmim w=36.5u l=36.5u

@@ -89,3 +89,23 @@ A buffer between each tap and its leg and bank switch loads every tap alike, and
 ## Simulation cost
 
 **The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above). The thirty mismatch samples were put into the sign-off configuration (commit fa0bf54). signoff runs the rows in the order of the specification's file, whose mismatch row comes before the project's calibration rows, so a clean-clone run did the thirty samples first, eight at a time, at 13 to 22 min each. It was stopped after them at 74 min, with the three calibration runs of 47 to 59 min still to come, which would have taken it to about two hours. The line bench went back to `benches/long-runs.toml`, and its samples are recorded in the line mismatch record. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
+
+## Crystal pins and rails
+
+**Rail bounce from the delay line reaches XI through C0.** The whole circuit latched rising stage-3 periods 84 ps short of the crystal's at typical and 35 ps short at slow (calibration, runs b4-cal-typ and b4-cal-slow, 2026-12-22), while tia_step gave a few ps. The line draws its switching current from VDD and returns it through VSS, so both on-chip rails move by the rail resistance times that current. Ammeters on each block's supply in a 1.35 us cut of the calibration deck at typical (b4diag amm-typ) put the bursts in the line, up to 1.5 pC within a few ns of a CLK_REF edge; the sequencer's output cells, the driver and the Pierce core drew almost nothing. While the TIA calibrates, STEP holds XO on VSS, but XI sits at the TIA core's trip point, about halfway between the rails, so every bump drives a current through C0 into XI. The bursts differ from edge to edge: at rising edge 9, where stage 2 is decoded, the line drew 1.47 pC against 0.18 pC at the falling edge after it, and the CLK_REF edges 9.5 and 10 came out about 40 and 60 ps early. Cuts of the same deck at typical gave these rising and falling stage-3 periods against the crystal (ps):
+
+| Run (b4diag) | Change, diagnostic only | Rising | Falling |
+|---|---|---|---|
+| base-typ | none | -84.2 | +5.5 |
+| idealrails-typ | 1 mOhm rails | +8.0 | -5.1 |
+| xoquiet-typ | START switch returned to board ground | +13.1 | -8.9 |
+| tiaclean-typ | TIA on an ideal rail from VSS; XI follows VSS and its pads carry the bounce | +48.4 | -15.5 |
+| padvss-typ | XI and XO pads on VSS | -118.9 | +8.9 |
+| drvgate-typ | driver's clock inputs gated by EN | -81.5 | +10.2 |
+| rcsel25-typ, rcsel40-typ | stage-2 selects slowed by 25 and 40 ns | -78.3, -77.6 | +7.2, +6.9 |
+
+XO has to stay within a few ohms of a rail for the ringing, and XI has to sit at the trip point, so C0 sees the bounce whichever way the TIA's rail is filtered; an RC on the TIA's 2 mA would need nanofarads to reach 10 MHz. Putting the TIA, the driver and the Pierce core on their own ground pin left -26.2 ps at slow (vssa-slow), because VDD still moved the trip point. On their own supply pair, with 0.5 ohm in each rail as the others, the stage-3 periods were +6.4 / -7.4 ps at typical, +5.9 / +0.5 ps at slow and -0.2 / -3.8 ps at fast (ana-typ, ana-slow, ana-fast), and every period from edge 5 on stayed within 12 ps. The macro now has that pair, VDDA and VSSA, with the TIA (behind its header), the CLK_OUT buffer, the driver and the Pierce core on it. The calibration bench gives +9.9 / -7.3 ps at typical, +6.4 / +1.8 ps at slow and +0.1 / -3.1 ps at fast (runs pshunt-typ, -slow and -fast, 2026-12-22). With 50 mOhm shared before the split in each path, cuts gave -4.0 / -5.6 ps at typical and +2.5 / +2.0 ps at slow (runs shared-typ and shared-slow), so the README asks for pads of their own that meet VDD and VSS only at the board supply. A capacitor of about 4.5 pF from XI to VDD would cancel the C0 term, but it adds about half again to the capacitance at XI, and the jitter at 1.08 V and 85 C has 3 to 5 ps of margin, so it was not tried. The cuts ran on the schematic TIA core, the sign-off runs on its extraction.
+
+**The TIA in RUN loaded the Pierce core.** With the TIA attached to XI in the pierce bench, as it is in the macro, rneg_ratio came out at 3.30 / 3.66 / 2.66 at typical / slow / fast (runs b4-pierce-typ, -slow and -fast), below 3 at fast. An .ac run of that bench at fast (build/b4pierce) gave 3.78 without the TIA, 3.28 with the TIA and its RUN switch held open, and 2.66 with it closed: the idle core on XI costs 0.50 of it and the RUN path 0.62, because XI reached the self-biased gain stage through the full 2 pF coupling capacitor. In RUN, XI now reaches the coupling capacitor through 0.2 pF, and the switch's far side is grounded outside RUN. rneg_ratio is 3.59 / 3.86 / 3.29 (runs b4-pierce2-typ, -slow and -fast), tia_step still meets its rows (runs b4-tstep2-*), and the jitter at 1.08 V and 85 C is 85.5 ps at slow and 86.7 ps at fast (runs b4-noise-slow and -fast).
+
+**Stage 3's rising code saturated at fast in the whole circuit.** The calibration run at fast raised code_error at the ring closure and never injected (run b4-cal-fast, 2026-12-22). Its samplers had reached all 28 stage-3 taps on the rising pair, against code 20 on the falling pair, so the rising code sat at the top, which the sequencer rejects. Cuts of the same deck with and without the RUN coupling of the Pierce note above read the same rising code (b4diag codes-fast and codesnoxcr-fast), so the cause lay elsewhere in the tree of commit dbec034. It was the bench's reference. Stopping the reference in power-down had also removed its 10 MOhm shunt to the reference rail, which lowered IREF by 0.65% at fast. Cuts to 1.35 us at fast decoded with the old TIA and the old reference (e-old), raised code_error with the old TIA and the new reference (e-core), and decoded again on the new tree once the 10 MOhm was back (e-shunt). With the analog supply pair the same held: code_error without the 10 MOhm (pair-fast), decoded with it (pshunt-fast). The benches now model the reference as a source with 10 MOhm of output resistance that stops while PD is high, as it was modelled before. The fast corner's decode therefore rests on a residue that 0.65% of IREF moves past the top of stage 3, whose span at fast is 2.64 stage-2 elements against the two elements of the residue window plus the rise-fall split. That margin belongs to the line, not to the TIA.

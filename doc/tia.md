@@ -17,6 +17,7 @@ Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain s
 | R_F switch | N 8u, P 16u | opens FB whenever the core is off |
 | Dummy core | copy of the core inverter, diode-connected | carries the core's current in HOLD, so the load on VDD does not move |
 | Coupling capacitor | cap_cmim 36.5u x 36.5u (2 pF) | against about 0.5 pF at the gain stage input |
+| RUN coupling | cap_cmim 11.5u x 11.5u (0.2 pF), grounded outside RUN | in RUN, XI reaches the gain stage through it; through the full 2 pF the self-biased stage loaded XI with about 10 kOhm and cut the Pierce core's negative resistance by a fifth at fast |
 | Gain stage | N 8u/0.3u, P 40u/0.3u | about 0.3 mA and a gain of about 15 at 10 MHz |
 | Bias resistor | rppd 0.5u x 320u | high-pass at 4.4 to 6.9 MHz |
 | Low-pass | 2 x (rppd 0.5u x 23.5u, cap_cmim 21u x 21u) | noise bandwidth |
@@ -24,7 +25,7 @@ Behind the core, the signal goes through a 2 pF cap_cmim into an inverter gain s
 | Hold timer | rppd 0.5u x 113u, cap_cmim 25.8u x 25.8u (1 pF), two inverters | release 33 to 54 ns after EN |
 | Output arming | AOI latch on act and s2o | the first CLK_REF edge is always one the crystal made |
 
-The whole block has 88 MOS devices in its schematic (81 in `tia` and 7 in `tia_core`), 12 resistors and 5 cap_cmim. The extracted core has 129, because every finger and dummy is its own device there. The VBN and VBP pins are no longer used inside the block.
+The whole block has 89 MOS devices in its schematic (82 in `tia` and 7 in `tia_core`), 12 resistors and 5 cap_cmim. The extracted core has 129, because every finger and dummy is its own device there. The VBN and VBP pins are no longer used inside the block.
 
 ## Operation
 
@@ -54,7 +55,7 @@ The picture is rendered from the GDS by `layout/tia_core_png.py` (`make layout-p
 
 ## Results
 
-tia_loop and tia_noise run on the extracted core, with the rest of the TIA and the neighbours as schematics (runs x-loop-corners and x-noise-corners, 2026-12-21). tia_noise has the injection driver holding XO through its START switch and an idle Pierce core on its mirror bias on XI and XO. The tia_step figures are from the schematic with estimated wire loads, before the core was widened and drawn (2026-12-21); tia_step runs with trapezoidal integration at a 200 ps maximum step, like every bench with the crystal.
+tia_loop and tia_noise run on the extracted core, with the rest of the TIA and the neighbours as schematics (runs x-loop-corners and x-noise-corners, 2026-12-21). tia_noise has the injection driver holding XO through its START switch and an idle Pierce core on its mirror bias on XI and XO. tia_step runs on the extracted core too, with the real injection driver holding XO through its START switch, an idle Pierce core and the mirror, driven as the sequencer drives them (runs b4-tstep3-typ, -slow and -fast, 2026-12-22). It uses trapezoidal integration at a 200 ps maximum step, like every bench with the crystal.
 
 | Bench | Figure | typ | slow | fast | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
@@ -70,25 +71,24 @@ The last two columns are the crossings of low supply and high temperature with e
 
 | Bench | Figure | typ | slow | fast |
 |---|---|---|---|---|
-| tia_step | hold_ns | 40.9 | 53.5 | 33.0 |
-| tia_step | clk_ref_stage1_ps (edges 5 to 6) | 1.4 | 6.1 | -0.5 |
-| tia_step | clk_ref_stage2_ps (edges 7 to 8) | 1.4 | 5.4 | -0.8 |
-| tia_step | clk_ref_stage3_rise_ps (edges 9 to 10) | 1.5 | 6.5 | -2.6 |
-| tia_step | clk_ref_stage3_fall_ps (edges 10.5 to 11.5) | 0.9 | 2.8 | 0.0 |
-| tia_step | clk_ref_min_pulse_ns | 49.2 | 46.0 | 49.0 |
-| tia_step | ringing_pull_ppm | 75.7 | 98.9 | 90.8 |
-| tia_step | hold_step_ua | -17.2 | -5.0 | -30.3 |
+| tia_step | hold_ns | 40.9 | 53.5 | 33.1 |
+| tia_step | clk_ref_rise_5_ps (edges 5 to 6) | 1.6 | 4.7 | 0.1 |
+| tia_step | clk_ref_rise_7_ps (edges 7 to 8) | 1.4 | 5.3 | 0.8 |
+| tia_step | clk_ref_stage3_rise_ps (edges 9 to 10) | 1.4 | 5.0 | -1.5 |
+| tia_step | clk_ref_stage3_fall_ps (edges 10.5 to 11.5) | 0.8 | 2.2 | -2.4 |
+| tia_step | XO while the TIA calibrates (mV) | 1.16 | 0.49 | 2.01 |
+| tia_step | TIA current (mA) | 1.97 | 0.67 | 3.63 |
+| tia_step | hold_step_ua | -35.6 | -9.7 | -71.9 |
 
 The jitter is an estimate from .noise at the calibrating operating point, because ngspice has no periodic noise analysis. The squarer-input noise is integrated from 10 kHz to 2 GHz and referred to the input through the transimpedance at 10.006 MHz. The ringing current comes from the step of each corner, (VDD + V_M) sqrt(Cm/Lm). The bench also checks that rsil makes thermal noise in .noise: the eight segments alone give 0.9999 of 4kTR.
 
-tia_step counts CLK_REF rising edges from the release, as the sequencer does, and takes the first falling edge after rising edge k as edge k.5. Each period is compared with the motional current's zero-crossing period over the same cycle. The edges are paired with the zero crossings of the same direction, counting on from the last crossing before the first edge. Only the first two periods after the release are off by more than 20 ps (at slow, -1.5 ns and -28 ps on rising edges, +0.7 ns and -35 ps on falling edges). From the third period on, every period lies within 17 ps at every corner and within 7 ps from the fourth. The stage-3 periods therefore have about six cycles of margin. clk_ref_min_pulse_ns is the shortest high or low time over the twelve edges, which shows that no runt pulse reaches CLK_REF.
+tia_step counts CLK_REF rising edges from the release, as the sequencer does, and takes the first falling edge after rising edge k as edge k.5. Each period is compared with the motional current's zero-crossing period over the same cycle. The edges are paired with the zero crossings of the same direction, counting on from the last crossing before the first edge. Only the first two periods after the release are off by more than 20 ps (at slow, -1.36 ns and -37 ps on rising edges, +0.70 ns and -38 ps on falling edges, run b4-tstep3-slow). From the third period on, every rising period lies within 19 ps at every corner and within 6 ps from the fourth. The stage-3 periods therefore have about six cycles of margin. clk_ref_min_pulse_ns is the shortest high or low time over the twelve edges, which shows that no runt pulse reaches CLK_REF.
 
-The ringing pull from the transient includes about -13 ppm of trapezoidal error at the 200 ps step. With HOLD asserted after the twelfth edge, CLK_REF stays below 1.4 mV and the supply current moves by at most 31 uA.
+The ringing pull from the transient includes about -13 ppm of trapezoidal error at the 200 ps step. With HOLD asserted after the twelfth edge, CLK_REF stays below 2 mV and the TIA's supply current moves by at most 72 uA (fast).
 
 ## Open points
 
 - The power-down current of the TIA at the fast corner was 0.45 uA in a hand run, against a share of 0.4 uA. Most of what remains is leakage from OUT (held at VDD by the core PMOS) through the off switches towards XI, plus the core footer. The hold timer adds no leakage path, because its resistor only connects the EN inverter and the timing capacitor.
-- RUN mode is wired but has not been simulated. The arming latch is cleared by HOLD and set again on the first low of s2o in RUN.
+- RUN mode runs only in the pierce bench, which has the TIA on XI (short transients). There CLK_REF toggles at fast, with about 14 mV peak to peak at the gain stage's input; its margin at a low Pierce amplitude has not been checked. The arming latch is cleared by HOLD and set again on the first low of s2o in RUN.
 - The ringing pull from tia_noise reads 105 ppm at typ and 137 ppm at fast, against 85 and 101 ppm in the first cut, although nothing on the XI side has changed. The transient in tia_step gives 89 and 104 ppm after its trapezoidal error is added back. This is not yet explained, and the 137 ppm at fast is close to the 150 ppm budgeted for the pull.
-- tia_step drives XO with an ideal 100 Ohm step. In the whole circuit the injection driver makes that step, and its settling after the release is not covered here.
-- The loop bench copies the loads of `tia` (R_F switch, select switch, coupling capacitor, gain stage), so it has to follow any change to those sizes.
+- The loop bench copies the loads of `tia` (R_F switch, select switch, RUN coupling, coupling capacitor, gain stage), so it has to follow any change to those sizes.
