@@ -58,7 +58,7 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is three and a half to four hours on one thread (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 10 ps at every corner. At slow the ring runs 714 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's own figures are from runs before these changes. Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two and a half hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 10 ps at every corner. At slow the ring runs 714 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's own figures are from runs before these changes. Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -112,7 +112,7 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 |---|---|---|---|
 | line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-* (before the bias-line gates); 10 min a sample in the plan |
 | calibration | 2.8 us, whole circuit with d_cosim | 1,971 with the extracted TIA core | 33.3 min at typ (147,572 iterations, 38,322 time points), 28.4 min at slow (122,295, 31,972) and 35.3 min at fast (155,910, 40,675), runs pshunt-* with up to nine runs side by side |
-| top | 12.2 us, whole circuit with d_cosim | 1,971 | not run; three and a half to four hours by the rate of the calibration bench, against 75 minutes in the plan |
+| top | 12.2 us, whole circuit with d_cosim | 1,971 | not run; about two and a half hours by the rate of the calibration runs pshunt-*, against 75 minutes in the plan |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
 | pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
 | chain | 1.06 us, four elements of each stage | 108 | 1.4 min at slow (23,706 iterations) |
@@ -123,6 +123,6 @@ One thread, schematic, on this machine with other runs beside it (2026-12-21).
 | logic | Icarus, both sequencer benches | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
 
-A clean-clone `.ci/run` with an empty HOME took 29.8 min of wall time (1,788 s) on this 8-core machine for commit 8939e62 (2026-12-21), with nothing else running, and ended in SIGNOFF OPEN (spec 34 of 47 items, faults 2 of 2). Its longest benches are the three calibration runs. With the thirty line samples in it as well, a clean-clone run of commit fa0bf54 was stopped after 74 min, before its calibration runs (failure notes, Simulation cost).
+A clean-clone `.ci/run` with an empty HOME took 40.6 min of wall time (2,434 s) on this 8-core machine for commit 06c8317 (2026-12-22), with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 37 of 49 items, faults 2 of 2) and SIGNOFF PASS for the drawn TIA core, with 34 tests passed and 0 failed. Its longest benches are the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 8939e62, before the extracted core and the supply pair, took 29.8 min. With the thirty line samples in it as well, a clean-clone run of commit fa0bf54 was stopped after 74 min, before its calibration runs (failure notes, Simulation cost).
 
 The macro has 1,849 MOS instances with its bench fixtures (delay_line 1,566, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), 1,971 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
