@@ -10,11 +10,7 @@ Rvdd vdd_source VDD 0.5
 Vss vss_source 0 0
 Rvss vss_source VSS 0.5
 
-* reference current from its own bench rail, with 10 MOhm of output resistance; the
-* source stops while PD is high, as the system's bias block powers down with the macro
-Vref_rail ref_rail 0 {vdd}
-Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
-Rref_out ref_rail IREF 10Meg
+.include $ROOT/benches/reference.inc
 
 * CLK_REF, square at series resonance through a kit inverter
 Vclk clk_source 0 PULSE({vdd} 0 150n 200p 200p {half_period-200p} {2*half_period})

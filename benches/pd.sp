@@ -17,11 +17,7 @@ Rvssa vss_source VSSA 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail, with 10 MOhm of output resistance; the
-* source stops while PD is high, as the system's bias block powers down with the macro
-Vref_rail ref_rail 0 {vdd}
-Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
-Rref_out ref_rail IREF 10Meg
+.include $ROOT/benches/reference.inc
 
 * crystal with pads and board wiring (1 pF each, estimates)
 Lm XI m1 25.3m
@@ -52,13 +48,8 @@ tran 1n 2u 0 10n uic
 meas tran idd avg i(Vdd) from=1u to=2u
 meas tran idda avg i(Vdda) from=1u to=2u
 meas tran idrv avg i(Vdrv) from=1u to=2u
-* The stopped reference and V(IREF) can be exactly 0, which a meas would report as a
-* failure, so both are read from the vectors at the end of the run
-let last = length(time) - 1
-let reference_current = i(Vref_rail)
-let reference_voltage = v(IREF)
-let ireference = reference_current[last]
-let iref_pin_v = reference_voltage[last]
+meas tran ireference avg i(Vref_rail) from=1u to=2u
+meas tran iref_pin_v avg v(IREF) from=1u to=2u
 * VDRV can take current back from the clamped XO, so every pin counts by its magnitude
 let ipd_ua = (abs(idd) + abs(idda) + abs(idrv) + abs(ireference)) * 1e6
 let ivdd_ua = -idd * 1e6
@@ -70,7 +61,6 @@ echo "ivdd_ua = $&ivdd_ua"
 echo "ivdda_ua = $&ivdda_ua"
 echo "ivdrv_ua = $&ivdrv_ua"
 echo "iref_ua = $&iref_ua"
-echo "iref_pin_v = $&iref_pin_v"
 rusage totiter tranpoints traniter trantime
 .endc
 .end

@@ -12,11 +12,7 @@ Rvss vss_source VSS 0.5
 Vdrv vdrv_source 0 {0.76*vdrv_tol}
 Rvdrv vdrv_source VDRV 0.5
 
-* reference current from its own bench rail, with 10 MOhm of output resistance; the
-* source stops while PD is high, as the system's bias block powers down with the macro
-Vref_rail ref_rail 0 {vdd}
-Gref ref_rail IREF ref_rail pd_source {10u*iref_tol/vdd}
-Rref_out ref_rail IREF 10Meg
+.include $ROOT/benches/reference.inc
 
 * crystal with pads and board wiring (1 pF each, estimates), ammeter in the motional arm
 Lm XI m1 25.3m
