@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc sweep-fine crossings logic flow test signoff clean
+.PHONY: build tt corners mc sweep-fine crossings logic flow test signoff clean model xtal-sweep pierce-settle plots
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc build/layout/tia_core.gds
 
@@ -70,6 +70,32 @@ crossings: build
 	  done; \
 	done; \
 	exit $$status
+
+# block benches at typical, then the real-number model; CORNER=slow or fast for the others
+CORNER ?= typ
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+
+# start-up against injection error and the motional parameters, from the model bench's
+# parameters at typical (make model first), drawn into doc/xtal_sweep.png
+XTAL_PARAMETERS ?= build/signoff/model-typ/spec/model/typ/model.par
+xtal-sweep:
+	tclsh scripts/xtal_sweep.tcl $(XTAL_PARAMETERS)
+
+# the datasheet's plots: the model's start-up envelopes from the model runs at the three corners
+# (make model CORNER=typ, slow and fast first), and the injection error from its table
+plots:
+	gnuplot -e "typ='build/signoff/model-typ/spec/model/typ/envelope.csv'; \
+		slow='build/signoff/model-slow/spec/model/slow/envelope.csv'; \
+		fast='build/signoff/model-fast/spec/model/fast/envelope.csv'; \
+		steady=$$(sed -n 's/^model_im_steady_ua = //p' build/signoff/model-typ/spec/model/typ/command.log); \
+		picture='doc/startup_envelope.png'" scripts/startup_envelope.gp
+	gnuplot -e "table='doc/injection_error.tsv'; picture='doc/injection_error.png'" scripts/injection_error.gp
+
+# Pierce core with the crystal from 0.5 and 1.2 of its steady amplitude until the envelope settles
+pierce-settle: build
+	signoff sim $(LONG) pierce_settle --corner $(CORNER) --at start=0.5,1.2 \
+		--out build/signoff/pierce-settle-$(CORNER)
 
 # sequencer's self-checking bench and reset test in Icarus
 logic:

@@ -1,4 +1,4 @@
-Pierce core with the crystal: negative resistance at run bias, envelope growth, release from drive
+Pierce core with the crystal: negative resistance at run and start bias, loop time constants, release from drive
 
 .include $ROOT/spice/tia.sp
 .param vsup={vdd}
@@ -9,7 +9,7 @@ Pierce core with the crystal: negative resistance at run bias, envelope growth, 
 * steady state aimed at, in A; the runs start at fixed shares of it
 .param imss=200u
 * HOLD and the drivers fall at trel in the driven copy
-.param trel=0.5u
+.param trel=0.3u
 
 * One copy of the core with its own supplies, bias mirror and TIA, so that every run
 * below shares one transient without disturbing the others
@@ -26,7 +26,9 @@ vhold holds 0 pwl(0 {holdv} {release} {holdv} {release+200p} 0)
 rhold holds hold 1k
 vloads loadss 0 {vsup}
 rloads loadss loads 1k
-xdut vdd vss en loads hold vbn3 vbp3 xi xo pierce_core
+* core supply current
+vcore vdd vddc 0
+xdut vddc vss en loads hold vbn3 vbp3 xi xo pierce_core
 
 * TIA on XI as in the macro: held while the drivers run, then in RUN, where XI
 * feeds its gain stage and loads the core with the idle TIA core's input
@@ -46,43 +48,94 @@ cbrdo xo 0 1p
 * the branch ringing at zmot times less current, so that the operating point is solved
 * first and the crystal set after. The idle injection driver is the 0.1 pF on each pin
 * that an .ac run of the driver alone gave, to keep the run short
-xr03 xi03 xo03 vdd03 vss03 rig
-c003 xi03 xo03 5p
-lm03 xo03 m103 {lmot}
-cm03 m103 m203 {cmot}
-rm03 m203 m303 {rmot}
-vk03 m303 xi03 pwl(0 0 10n 0 11n {0.3*imss*zmot})
-cdi03 xi03 vss03 0.1p
-cdo03 xo03 vss03 0.1p
-* small-signal probe, 1 A of AC between the pins; the motional branch is Rm at fser
-iac xo03 xi03 dc 0 ac 1
+xr03 xir03 xor03 vddr03 vssr03 rig
+c0r03 xir03 xor03 5p
+lmr03 xor03 m1r03 {lmot}
+cmr03 m1r03 m2r03 {cmot}
+rmr03 m2r03 m3r03 {rmot}
+vkr03 m3r03 xir03 pwl(0 0 10n 0 11n {0.3*imss*zmot})
+cdir03 xir03 vssr03 0.1p
+cdor03 xor03 vssr03 0.1p
+* small-signal probes, 1 A of AC: between the pins, where the motional branch is Rm at fser,
+* into ctl for the loop filter, and into XO for the XI bias point
+iac xor03 xir03 dc 0 ac 1
 
-xr06 xi06 xo06 vdd06 vss06 rig
-c006 xi06 xo06 5p
-lm06 xo06 m106 {lmot}
-cm06 m106 m206 {cmot}
-rm06 m206 m306 {rmot}
-vk06 m306 xi06 pwl(0 0 10n 0 11n {0.6*imss*zmot})
-cdi06 xi06 vss06 0.1p
-cdo06 xo06 vss06 0.1p
+xr06 xir06 xor06 vddr06 vssr06 rig
+c0r06 xir06 xor06 5p
+lmr06 xor06 m1r06 {lmot}
+cmr06 m1r06 m2r06 {cmot}
+rmr06 m2r06 m3r06 {rmot}
+vkr06 m3r06 xir06 pwl(0 0 10n 0 11n {0.6*imss*zmot})
+cdir06 xir06 vssr06 0.1p
+cdor06 xor06 vssr06 0.1p
+iacf vssr06 xr06.xdut.ctl dc 0 ac 1
 
-xr10 xi10 xo10 vdd10 vss10 rig
-c010 xi10 xo10 5p
-lm10 xo10 m110 {lmot}
-cm10 m110 m210 {cmot}
-rm10 m210 m310 {rmot}
-vk10 m310 xi10 pwl(0 0 10n 0 11n {1.0*imss*zmot})
-cdi10 xi10 vss10 0.1p
-cdo10 xo10 vss10 0.1p
+xr10 xir10 xor10 vddr10 vssr10 rig
+c0r10 xir10 xor10 5p
+lmr10 xor10 m1r10 {lmot}
+cmr10 m1r10 m2r10 {cmot}
+rmr10 m2r10 m3r10 {rmot}
+vkr10 m3r10 xir10 pwl(0 0 10n 0 11n {1.0*imss*zmot})
+cdir10 xir10 vssr10 0.1p
+cdor10 xor10 vssr10 0.1p
+iacb vssr10 xor10 dc 0 ac 1
 
-xr15 xi15 xo15 vdd15 vss15 rig
-c015 xi15 xo15 5p
-lm15 xo15 m115 {lmot}
-cm15 m115 m215 {cmot}
-rm15 m215 m315 {rmot}
-vk15 m315 xi15 pwl(0 0 10n 0 11n {1.5*imss*zmot})
-cdi15 xi15 vss15 0.1p
-cdo15 xo15 vss15 0.1p
+xr15 xir15 xor15 vddr15 vssr15 rig
+c0r15 xir15 xor15 5p
+lmr15 xor15 m1r15 {lmot}
+cmr15 m1r15 m2r15 {cmot}
+rmr15 m2r15 m3r15 {rmot}
+vkr15 m3r15 xir15 pwl(0 0 10n 0 11n {1.5*imss*zmot})
+cdir15 xir15 vssr15 0.1p
+cdor15 xor15 vssr15 0.1p
+
+* Start-bias copies. The source on det holds the start detector below its trip point, so
+* the start group stays on at every swing, and its current is the detector's excess over
+* its sink: the start bias is cut where that current crosses zero. The 1 kOhm is needed,
+* because with the source straight on det the operating point failed at slow
+xs03 xis03 xos03 vdds03 vsss03 rig
+c0s03 xis03 xos03 5p
+lms03 xos03 m1s03 {lmot}
+cms03 m1s03 m2s03 {cmot}
+rms03 m2s03 m3s03 {rmot}
+vks03 m3s03 xis03 pwl(0 0 10n 0 11n {0.3*imss*zmot})
+cdis03 xis03 vsss03 0.1p
+cdos03 xos03 vsss03 0.1p
+vts03 vtf03 vsss03 {0.4*vsup}
+rts03 xs03.xdut.det vtf03 1k
+
+xs06 xis06 xos06 vdds06 vsss06 rig
+c0s06 xis06 xos06 5p
+lms06 xos06 m1s06 {lmot}
+cms06 m1s06 m2s06 {cmot}
+rms06 m2s06 m3s06 {rmot}
+vks06 m3s06 xis06 pwl(0 0 10n 0 11n {0.6*imss*zmot})
+cdis06 xis06 vsss06 0.1p
+cdos06 xos06 vsss06 0.1p
+vts06 vtf06 vsss06 {0.4*vsup}
+rts06 xs06.xdut.det vtf06 1k
+
+xs10 xis10 xos10 vdds10 vsss10 rig
+c0s10 xis10 xos10 5p
+lms10 xos10 m1s10 {lmot}
+cms10 m1s10 m2s10 {cmot}
+rms10 m2s10 m3s10 {rmot}
+vks10 m3s10 xis10 pwl(0 0 10n 0 11n {1.0*imss*zmot})
+cdis10 xis10 vsss10 0.1p
+cdos10 xos10 vsss10 0.1p
+vts10 vtf10 vsss10 {0.4*vsup}
+rts10 xs10.xdut.det vtf10 1k
+
+xs15 xis15 xos15 vdds15 vsss15 rig
+c0s15 xis15 xos15 5p
+lms15 xos15 m1s15 {lmot}
+cms15 m1s15 m2s15 {cmot}
+rms15 m2s15 m3s15 {rmot}
+vks15 m3s15 xis15 pwl(0 0 10n 0 11n {1.5*imss*zmot})
+cdis15 xis15 vsss15 0.1p
+cdos15 xos15 vsss15 0.1p
+vts15 vtf15 vsss15 {0.4*vsup}
+rts15 xs15.xdut.det vtf15 1k
 
 * Driven copy: HOLD and the drivers high until trel, crystal set to 0.47 of the steady
 * state. The clock puts XI high for the first half cycle after the kick, in phase with
@@ -110,7 +163,11 @@ xdrv vddd vssd vdrv dren clk step clamp vssd xid xod injection_driver
 .nodeset v(xr03.xdut.det)={vsup} v(xr06.xdut.det)={vsup} v(xr10.xdut.det)={vsup} v(xr15.xdut.det)={vsup}
 
 .options method=trap
-.save v(xi03) v(xo03) i(vk03) i(vk06) i(vk10) i(vk15) i(vkd) v(xd.xdut.trip) v(vddd)
+.save v(xir03) v(xor03) v(xr06.xdut.ctlf) v(xir10)
+.save i(vkr03) i(vkr06) i(vkr10) i(vkr15) i(vks03) i(vks06) i(vks10) i(vks15)
+.save i(v.xr03.vcore) i(v.xr06.vcore) i(v.xr10.vcore) i(v.xr15.vcore)
+.save i(v.xs03.vcore) i(v.xs06.vcore) i(v.xs10.vcore) i(v.xs15.vcore)
+.save i(vts03) i(vts06) i(vts10) i(vts15) i(vkd) v(xd.xdut.trip) v(vddd)
 
 .control
 set num_threads=1
@@ -119,29 +176,48 @@ set num_threads=1
 * which is exactly Rm there, taken off in parallel. This runs from the control block
 * because .meas ac found nothing once the deck also had a .tran
 ac lin 3 10005984.5 10005986.5
-let zpins = v(xi03)[1] - v(xo03)[1]
+let zpins = v(xir03)[1] - v(xor03)[1]
 let zcore = 1/(1/zpins - 1/100)
 let rneg_ratio = -real(zcore)/100
 echo "rneg_ratio = $&rneg_ratio"
 
-tran 200p 2.6u 0 200p
+* Loop time constants as the low-frequency group delay, phase over angular frequency at
+* 1 kHz against 1 Hz: from the detector current into ctl to the core's gates (ctlf), and
+* from a change of the core current into XO to the XI bias point
+ac dec 1 1 1k
+let last = length(frequency) - 1
+let hf = v(xr06.xdut.ctlf)[last]/v(xr06.xdut.ctlf)[0]
+let hb = v(xir10)[last]/v(xir10)[0]
+let wlast = 2*pi*real(frequency[last])
+let tau_filter_us = -1e6*atan(imag(hf)/real(hf))/wlast
+let tau_bias_us = -1e6*atan(imag(hb)/real(hb))/wlast
+echo "tau_filter_us = $&tau_filter_us"
+echo "tau_bias_us = $&tau_bias_us"
 
-* Envelope growth over one-cycle windows at 1.2 and 2.5 us, R_neg = Rm + 2 Lm ln(growth)/time.
-* The first window waits for the amplitude loop filter (0.5 us) to follow the set swing.
-* Every figure is computed here, because a param .meas evaluated a second time in batch
-* mode reports failed
-meas tran p03a max i(vk03) from=1.2u to=1.29994u
-meas tran p03b max i(vk03) from=2.5u to=2.59994u
-meas tran p06a max i(vk06) from=1.2u to=1.29994u
-meas tran p06b max i(vk06) from=2.5u to=2.59994u
-meas tran p10a max i(vk10) from=1.2u to=1.29994u
-meas tran p10b max i(vk10) from=2.5u to=2.59994u
-meas tran p15a max i(vk15) from=1.2u to=1.29994u
-meas tran p15b max i(vk15) from=2.5u to=2.59994u
-let rneg_0p3 = 100 + 2*0.0253*ln(p03b/p03a)/1.3e-6
-let rneg_0p6 = 100 + 2*0.0253*ln(p06b/p06a)/1.3e-6
-let rneg_1p0 = 100 + 2*0.0253*ln(p10b/p10a)/1.3e-6
-let rneg_1p5 = 100 + 2*0.0253*ln(p15b/p15a)/1.3e-6
+tran 200p 1.8u 0 200p
+
+* Envelope growth over one-cycle windows at 1.2 and 1.7 us, R_neg = Rm + 2 Lm ln(growth)/time.
+* The kick near the target switches the core off for about 1.5 us, and the loop is still
+* recovering in the windows, so rneg_1p0 and im_ss_ua read low; pierce_settle gives the settled
+* amplitude. Every figure is computed here, because a param .meas evaluated a second time in
+* batch mode reports failed
+let ta = 1.2e-6
+let tb = 1.7e-6
+let tae = ta + 99.94e-9
+let tbe = tb + 99.94e-9
+let span = tb - ta
+meas tran p03a max i(vkr03) from=$&ta to=$&tae
+meas tran p03b max i(vkr03) from=$&tb to=$&tbe
+meas tran p06a max i(vkr06) from=$&ta to=$&tae
+meas tran p06b max i(vkr06) from=$&tb to=$&tbe
+meas tran p10a max i(vkr10) from=$&ta to=$&tae
+meas tran p10b max i(vkr10) from=$&tb to=$&tbe
+meas tran p15a max i(vkr15) from=$&ta to=$&tae
+meas tran p15b max i(vkr15) from=$&tb to=$&tbe
+let rneg_0p3 = 100 + 2*0.0253*ln(p03b/p03a)/span
+let rneg_0p6 = 100 + 2*0.0253*ln(p06b/p06a)/span
+let rneg_1p0 = 100 + 2*0.0253*ln(p10b/p10a)/span
+let rneg_1p5 = 100 + 2*0.0253*ln(p15b/p15a)/span
 let im_0p3_ua = 1e6*sqrt(p03a*p03b)
 let im_0p6_ua = 1e6*sqrt(p06a*p06b)
 let im_1p0_ua = 1e6*sqrt(p10a*p10b)
@@ -175,13 +251,101 @@ end
 let im_ss_ua = lo + (hi - lo)*(rlo - 100)/(rlo - rhi)
 echo "im_ss_ua = $&im_ss_ua"
 
+* start bias, same windows
+meas tran q03a max i(vks03) from=$&ta to=$&tae
+meas tran q03b max i(vks03) from=$&tb to=$&tbe
+meas tran q06a max i(vks06) from=$&ta to=$&tae
+meas tran q06b max i(vks06) from=$&tb to=$&tbe
+meas tran q10a max i(vks10) from=$&ta to=$&tae
+meas tran q10b max i(vks10) from=$&tb to=$&tbe
+meas tran q15a max i(vks15) from=$&ta to=$&tae
+meas tran q15b max i(vks15) from=$&tb to=$&tbe
+let rneg_start_0p3 = 100 + 2*0.0253*ln(q03b/q03a)/span
+let rneg_start_0p6 = 100 + 2*0.0253*ln(q06b/q06a)/span
+let rneg_start_1p0 = 100 + 2*0.0253*ln(q10b/q10a)/span
+let rneg_start_1p5 = 100 + 2*0.0253*ln(q15b/q15a)/span
+let ims_0p3_ua = 1e6*sqrt(q03a*q03b)
+let ims_0p6_ua = 1e6*sqrt(q06a*q06b)
+let ims_1p0_ua = 1e6*sqrt(q10a*q10b)
+let ims_1p5_ua = 1e6*sqrt(q15a*q15b)
+echo "rneg_start_0p3 = $&rneg_start_0p3"
+echo "rneg_start_0p6 = $&rneg_start_0p6"
+echo "rneg_start_1p0 = $&rneg_start_1p0"
+echo "rneg_start_1p5 = $&rneg_start_1p5"
+
+* Start detector's excess current over its sink, and the core's supply current, both
+* averaged over whole cycles between the windows
+let tc = ta + 5*99.94e-9
+meas tran d03 avg i(vts03) from=$&ta to=$&tc
+meas tran d06 avg i(vts06) from=$&ta to=$&tc
+meas tran d10 avg i(vts10) from=$&ta to=$&tc
+meas tran d15 avg i(vts15) from=$&ta to=$&tc
+meas tran ir03 avg i(v.xr03.vcore) from=$&ta to=$&tc
+meas tran ir06 avg i(v.xr06.vcore) from=$&ta to=$&tc
+meas tran ir10 avg i(v.xr10.vcore) from=$&ta to=$&tc
+meas tran ir15 avg i(v.xr15.vcore) from=$&ta to=$&tc
+meas tran is03 avg i(v.xs03.vcore) from=$&ta to=$&tc
+meas tran is06 avg i(v.xs06.vcore) from=$&ta to=$&tc
+meas tran is10 avg i(v.xs10.vcore) from=$&ta to=$&tc
+meas tran is15 avg i(v.xs15.vcore) from=$&ta to=$&tc
+
+* trip point, quadratic through three start runs around the sign change of the excess
+let x1 = ims_0p6_ua
+let x2 = ims_1p0_ua
+let x3 = ims_1p5_ua
+let y1 = d06
+let y2 = d10
+let y3 = d15
+let xa = x1
+let xb = x2
+if d10 < 0
+  let xa = x2
+  let xb = x3
+end
+if d06 > 0
+  let x1 = ims_0p3_ua
+  let x2 = ims_0p6_ua
+  let x3 = ims_1p0_ua
+  let y1 = d03
+  let y2 = d06
+  let y3 = d10
+  let xa = x1
+  let xb = x2
+end
+let c2 = ((y3 - y1)/(x3 - x1) - (y2 - y1)/(x2 - x1))/(x3 - x2)
+let c1 = (y2 - y1)/(x2 - x1) - c2*(x1 + x2)
+let c0 = y1 - c1*x1 - c2*x1*x1
+let root = sqrt(c1*c1 - 4*c2*c0)
+let xt = (-c1 + root)/(2*c2)
+if (xt < xa) | (xt > xb)
+  let xt = (-c1 - root)/(2*c2)
+end
+let trip_frac = xt/im_ss_ua
+echo "trip_frac = $&trip_frac"
+
+* supply currents at the steady amplitude, linear between the bracketing runs
+let wa = (im_1p0_ua - im_ss_ua)/(im_1p0_ua - im_0p6_ua)
+let i_run_ua = 1e6*(wa*ir06 + (1 - wa)*ir10)
+if im_ss_ua > im_1p0_ua
+  let wa = (im_1p5_ua - im_ss_ua)/(im_1p5_ua - im_1p0_ua)
+  let i_run_ua = 1e6*(wa*ir10 + (1 - wa)*ir15)
+end
+let wa = (ims_1p0_ua - im_ss_ua)/(ims_1p0_ua - ims_0p6_ua)
+let i_start_ua = 1e6*(wa*is06 + (1 - wa)*is10)
+if im_ss_ua > ims_1p0_ua
+  let wa = (ims_1p5_ua - im_ss_ua)/(ims_1p5_ua - ims_1p0_ua)
+  let i_start_ua = 1e6*(wa*is10 + (1 - wa)*is15)
+end
+echo "i_run_ua = $&i_run_ua"
+echo "i_start_ua = $&i_start_ua"
+
 * release from drive: the start bias must still be on, and the envelope growing
-meas tran pda max i(vkd) from=0.7u to=0.79994u
-meas tran pdb max i(vkd) from=2.3u to=2.39994u
-meas tran trip_after max v(xd.xdut.trip) from=0.55u to=2.5u
-meas tran vdd_level find v(vddd) at=0.4u
+meas tran pda max i(vkd) from=0.5u to=0.59994u
+meas tran pdb max i(vkd) from=1.7u to=1.79994u
+meas tran trip_after max v(xd.xdut.trip) from=0.35u to=1.8u
+meas tran vdd_level find v(vddd) at=0.2u
 let im_release_ua = 1e6*pda
-let rneg_release = 100 + 2*0.0253*ln(pdb/pda)/1.6e-6
+let rneg_release = 100 + 2*0.0253*ln(pdb/pda)/1.2e-6
 let start_held = 0
 if trip_after < vdd_level/2
   let start_held = 1

@@ -330,6 +330,26 @@ plainly that none does yet.
        stayed low and each stage has exactly one selected tap.
      - tests/line_post.test: the post script on synthetic runs that decoded,
        raised code_error, lack a tap or select two.
+   * - V2
+     - The post scripts of top, line and tia_step pick every edge, pair and
+       window behind the binding rows, and no test covered that picking.
+     - major
+     - The picking is in scripts/measure.tcl (stage-3 pairs, injection
+       windows, hold edges, rail windows, code times), and a missing edge
+       raises an error instead of giving a number.
+     - tests/measure.test on synthetic waveforms where every period has its
+       own error, so a pair or window moved by one edge changes the figure; a
+       copy with each picking moved by one edge failed at least one test. The
+       post scripts gave the same figures as before on every recorded
+       calibration, tia_step and line run.
+   * - V3
+     - The line mismatch record contradicted itself, and README figures
+       predated the netlists they were quoted for.
+     - major
+     - The record's counts are taken from its own table (its logs no longer
+       exist, so it says it was not recounted); README figures name their run
+       and netlist, and those older than their block are marked superseded.
+     - README and the line mismatch record.
    * - P5
      - Opening the IREF branch cannot stop a current source: the bench's ideal
        source drives the open pin above the rail or into VDD through a

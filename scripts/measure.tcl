@@ -4,7 +4,10 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_wrdata signal crossings period_error envelope worst average paired_periods
-    namespace export series_hz
+    namespace export series_hz first_edge last_edge edges_after edge_number falls_after latched_errors
+    namespace export stage3_pairs stage_periods drive_window injection_end ringing_zeros inject_cycles
+    namespace export inject_window hold_edges shortest_pulse line_code_times line_rail_windows even_loops
+    namespace export high_low selected_tap top_tap
 }
 
 # Tcl's own test also takes nan, inf and hex, which never belong in a waveform.
@@ -209,6 +212,242 @@ proc measure::paired_periods {times values edges direction} {
         lappend periods [expr {[lindex $zeros [expr {$index + $k}]] - [lindex $zeros [expr {$index + $k - 1}]]}]
     }
     return $periods
+}
+
+# Edge picking
+
+proc measure::first_edge {times values level edge {after -inf} {before inf}} {
+    set found [crossings_between $times $values $level $edge $after $before]
+    if {[llength $found] == 0} {
+        error "no $edge edge after $after"
+    }
+    return [lindex $found 0]
+}
+
+proc measure::last_edge {times values level edge} {
+    set found [crossings $times $values $level $edge]
+    if {[llength $found] == 0} {
+        error "no $edge edge in the run"
+    }
+    return [lindex $found end]
+}
+
+# The first count edges after a time, so that edge k is index k - 1
+proc measure::edges_after {times values level edge after count} {
+    set found [crossings_between $times $values $level $edge $after]
+    if {[llength $found] < $count} {
+        error "only [llength $found] $edge edges after $after, $count needed"
+    }
+    return [lrange $found 0 [expr {$count - 1}]]
+}
+
+# Edge k counted from 1, as the sequencer counts CLK_REF
+proc measure::edge_number {edges k} {
+    if {![string is integer -strict $k] || $k < 1 || $k > [llength $edges]} {
+        error "edge $k never came, only [llength $edges] did"
+    }
+    return [lindex $edges [expr {$k - 1}]]
+}
+
+proc measure::falls_after {times values level rises} {
+    set falls {}
+    foreach rise $rises {
+        set found [crossings_between $times $values $level falling $rise]
+        if {[llength $found] == 0} {
+            error "no falling edge after the rising edge at $rise"
+        }
+        lappend falls [lindex $found 0]
+    }
+    return $falls
+}
+
+# Each clock period less the crystal's period paired with it (paired_periods), in seconds
+proc measure::latched_errors {times motional edges direction} {
+    set errors {}
+    foreach crystal [paired_periods $times $motional $edges $direction] \
+        start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        lappend errors [expr {($end - $start) - $crystal}]
+    }
+    return $errors
+}
+
+# Stage 3 of the sequencer
+
+# Stage 3 latches the rising period from CLK_REF edge 9 to edge 10, counted from the first edge
+# after START, and the falling period between the falls that follow edges 10 and 11. Its rail
+# window runs from edge 9 to the second of those falls.
+proc measure::stage3_pairs {times clock level start} {
+    set rises [edges_after $times $clock $level rising $start 11]
+    set falls [falls_after $times $clock $level [lrange $rises 9 10]]
+    return [dict create rise [lrange $rises 8 9] fall $falls window [list [lindex $rises 8] [lindex $falls 1]]]
+}
+
+# Period k of a list runs from CLK_REF edge k to edge k + 1 (rising) or from the fall after edge
+# k to the fall after edge k + 1 (falling), edges counted from 1 after START or the hold's
+# release. Stages 1 and 2 latch rising periods 5 and 7, stage 3 rising period 9 and falling
+# period 10, the same pairs as stage3_pairs.
+proc measure::stage_periods {rising falling} {
+    if {[llength $rising] < 9 || [llength $falling] < 10} {
+        error "stage 3 needs 9 rising and 10 falling periods, not [llength $rising] and [llength $falling]"
+    }
+    return [dict create stage1 [lindex $rising 4] stage2 [lindex $rising 6] \
+        stage3_rise [lindex $rising 8] stage3_fall [lindex $falling 9]]
+}
+
+# Injection
+
+# The calibration run stops during injection, so a drv_en that never falls ends the window at
+# the last sample. Without a rise after START there was no injection.
+proc measure::drive_window {times drive level start} {
+    set end [lindex $times end]
+    set rises [crossings_between $times $drive $level rising $start]
+    if {[llength $rises] == 0} {
+        return [dict create injected 0 on $end off $end]
+    }
+    set on [lindex $rises 0]
+    set falls [crossings_between $times $drive $level falling $on]
+    set off [expr {[llength $falls] ? [lindex $falls 0] : $end}]
+    return [dict create injected 1 on $on off $off]
+}
+
+# The whole run ends injection with drv_en falling and READY rising. Either one missing means
+# injection never ended, and an envelope taken at the last sample would pass for its end.
+proc measure::injection_end {times drive ready level on} {
+    if {[llength [crossings_between $times $ready $level rising $on]] == 0} {
+        error "READY never rose after drv_en did at $on"
+    }
+    set falls [crossings_between $times $drive $level falling $on]
+    if {[llength $falls] == 0} {
+        error "drv_en never fell after $on"
+    }
+    return [lindex $falls 0]
+}
+
+# Rising zero crossings over ringing cycles 2 to 8, taken before injection starts
+proc measure::ringing_zeros {times motional start period until} {
+    set zeros [crossings_between $times $motional 0.0 rising [expr {$start + 1.5 * $period}] $until]
+    if {[llength $zeros] < 7} {
+        error "only [llength $zeros] rising zero crossings of the ringing before $until, 7 needed"
+    }
+    return [lrange $zeros 0 6]
+}
+
+# CLK_INJ edges, counted from 0 at drv_en's rise, that bound the ten cycles compared with the
+# latch. The calibration run stops after about 13 cycles, so it takes cycles 2 to 12.
+proc measure::inject_cycles {bench} {
+    switch -- $bench {
+        top {return {13 23}}
+        calibration {return {2 12}}
+        default {error "no injection window for bench '$bench'"}
+    }
+}
+
+proc measure::inject_window {bench edges} {
+    lassign [inject_cycles $bench] first last
+    if {$last >= [llength $edges]} {
+        error "only [llength $edges] CLK_INJ edges, the window ends at edge $last"
+    }
+    return [list [lindex $edges $first] [lindex $edges $last]]
+}
+
+# TIA hold
+
+# CLK_REF after the hold's release (ACTIVE rising): rising edges 1 to 12 and falling edges 1.5
+# to 11.5, each the first fall after its rising edge. The span runs from edge 1 to edge 12.
+proc measure::hold_edges {times clock active level} {
+    set releases [crossings $times $active $level rising]
+    if {[llength $releases] == 0} {
+        error "the hold never released (no rising edge of ACTIVE)"
+    }
+    set release [lindex $releases 0]
+    set rises [edges_after $times $clock $level rising $release 12]
+    set falls [falls_after $times $clock $level [lrange $rises 0 10]]
+    return [dict create release $release rises $rises falls $falls \
+        span [list [lindex $rises 0] [lindex $rises end]]]
+}
+
+# Shortest high or low time, which shows a runt pulse
+proc measure::shortest_pulse {times values level from to} {
+    set edges [lsort -real [concat [crossings_between $times $values $level rising $from $to] \
+        [crossings_between $times $values $level falling $from $to]]]
+    if {[llength $edges] < 2} {
+        error "fewer than two edges between $from and $to"
+    }
+    set shortest inf
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set shortest [expr {min($shortest, $b - $a)}]
+    }
+    return $shortest
+}
+
+# Delay line bench
+
+# The sequencer reads the rising stage-3 code just before CLK_REF edge 11 and the falling code
+# just before edge 12, so both are sampled 5 ns ahead of their edge.
+proc measure::line_code_times {edges} {
+    return [list [expr {[edge_number $edges 11] - 5e-9}] [expr {[edge_number $edges 12] - 5e-9}]]
+}
+
+# The rail is averaged over the stage-3 latch, from edge 9 to the falling sample half a period
+# after edge 11, and over the ring, from one period after its closure to the end.
+proc measure::line_rail_windows {edges ring_start end period} {
+    set latch [list [edge_number $edges 9] [expr {[edge_number $edges 11] + $period / 2}]]
+    set ring [list [expr {$ring_start + $period}] $end]
+    return [dict create latch $latch ring $ring]
+}
+
+# From the second CLK_INJ edge after closure over an even number of loops, so the rising and
+# falling loop delays weigh equally. Returns the first and last edge index.
+proc measure::even_loops {edges} {
+    if {[llength $edges] < 3} {
+        error "only [llength $edges] CLK_INJ edges after ring closure, 3 needed"
+    }
+    return [list 1 [expr {1 + 2 * (([llength $edges] - 2) / 2)}]]
+}
+
+# Total high and low time of the ring's output over its whole loops after a time
+proc measure::high_low {times values level after} {
+    set rises [crossings_between $times $values $level rising $after]
+    if {[llength $rises] < 2} {
+        error "only [llength $rises] rising edges after $after, 2 needed"
+    }
+    set falls [crossings_between $times $values $level falling [lindex $rises 0]]
+    set loops [expr {min([llength $rises], [llength $falls]) - 1}]
+    if {$loops < 1} {
+        error "no whole loop after $after"
+    }
+    set high 0.0
+    set low 0.0
+    for {set i 0} {$i < $loops} {incr i} {
+        set high [expr {$high + [lindex $falls $i] - [lindex $rises $i]}]
+        set low [expr {$low + [lindex $rises [expr {$i + 1}]] - [lindex $falls $i]}]
+    }
+    return [list $high $low]
+}
+
+# The high one of count select lines from SEL<first>, or -1 for none or several
+proc measure::selected_tap {codes first count at level} {
+    set found {}
+    for {set j 0} {$j < $count} {incr j} {
+        lassign [signal $codes SEL[expr {$first + $j}]] times values
+        if {[value_at $times $values $at] > $level} {
+            lappend found $j
+        }
+    }
+    return [expr {[llength $found] == 1 ? [lindex $found 0] : -1}]
+}
+
+# Highest bank output Q0 to Q27 that reads the wanted bit, -1 for none
+proc measure::top_tap {codes at wanted level} {
+    set top -1
+    for {set j 0} {$j < 28} {incr j} {
+        lassign [signal $codes Q$j] times values
+        set bit [expr {[value_at $times $values $at] > $level}]
+        if {$bit == $wanted} {
+            set top $j
+        }
+    }
+    return $top
 }
 
 # Time average

@@ -68,14 +68,16 @@ XMNB vbd VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPB vbd vbd VDD VDD sg13_lv_pmos w=32u l=0.5u ng=2 as=8.16p ad=5.44p ps=40.7u pd=34.7u
 XMPV vbd EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* XI AC-coupled onto the detector gates (2 pF against about 0.3 pF of gate). The coupling is
-* opened while EN is low: with dg tied to the rail through about 84 kOhm, the START step on XI
-* drove about 7 uA through it, decaying over 170 ns, into the TIA that must read the ringing.
+* XI AC-coupled onto the detector gates (2.5 pF against about 0.3 pF of gate). The share of
+* the XI swing that reaches the gates sets the regulated swing: with 2 pF, R_neg at 200 uA was
+* still 117 ohm after 20 us at typ, well above Rm. The coupling is opened while EN is low:
+* with dg tied to the rail through about 84 kOhm, the START step on XI drove about 7 uA
+* through it, decaying over 170 ns, into the TIA that must read the ringing.
 * The open side is grounded, because left floating in power-down it stopped the pd bench.
 XMCN XI EN xcc VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCP XI enb xcc VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCG xcc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCC xcc dg cap_cmim w=36.5u l=36.5u m=1
+XCC xcc dg cap_cmim w=40.8u l=40.8u m=1
 XRD dg vbd VSS rhigh w=0.5e-6 l=31e-6 m=1
 * dg pulled to VDD during the detector reset. The drivers swing XI by VDRV, which
 * would otherwise turn the core off and leave it off for about 1 us after HOLD falls.

@@ -40,7 +40,8 @@ proc write_run {folder names columns} {
 }
 
 # A line run: START at 100 ns, CLK_REF at 100 ns from 150 ns, the ring closed at 1300 ns and
-# running at ring_period, code_error at its end level, and the given selected taps
+# running at ring_period after a second cycle 5 ns longer, code_error at its end level, the given
+# selected taps, and a rail rising 1 mV a microsecond from vdd
 proc line_run {name ring_period error_level taps} {
     global scratch
     set folder [file join $scratch $name]
@@ -56,8 +57,9 @@ proc line_run {name ring_period error_level taps} {
     set ring_rises {}
     set ring_falls {}
     for {set k 0} {$k < 5} {incr k} {
-        lappend ring_rises [expr {1300e-9 + $k * $ring_period}]
-        lappend ring_falls [expr {1300e-9 + ($k + 0.5) * $ring_period}]
+        set stretch [expr {$k >= 2 ? 5e-9 : 0.0}]
+        lappend ring_rises [expr {1300e-9 + $k * $ring_period + $stretch}]
+        lappend ring_falls [expr {1300e-9 + ($k + 0.5) * $ring_period + $stretch}]
     }
 
     set columns [lrepeat 8 {}]
@@ -69,7 +71,7 @@ proc line_run {name ring_period error_level taps} {
             [square $time {1300e-9} {} $vdd] \
             [expr {$time > 1500e-9 ? $error_level : 0.0}] \
             [square $time $reference_rises $reference_falls $vdd] \
-            $vdd \
+            [expr {$vdd + $time * 1e3}] \
             [square $time {100e-9} {} $vdd]]
         for {set j 0} {$j < 8} {incr j} {
             lset columns $j end+1 [lindex $row $j]
@@ -77,16 +79,18 @@ proc line_run {name ring_period error_level taps} {
     }
     write_run [file join $folder line.dat] {v(clk_inj) v(out) v(ring) v(code_error) v(clk_ref) v(vdd_line) v(start)} $columns
 
-    # select lines SEL0 to SEL71 and bank outputs Q0 to Q27, flat from 1 us to the end
+    # Select lines SEL0 to SEL71 from 1 us to the end, and bank outputs Q0 to Q27 that read
+    # Q0 to Q11 high up to 1.2 us, between edges 11 and 12, and Q21 to Q27 high after
     set names {}
-    set columns [list {1e-6 1.8e-6}]
+    set columns [list {1e-6 1.2e-6 1.2001e-6 1.8e-6}]
     for {set j 0} {$j < 72} {incr j} {
         lappend names v(sel$j)
-        lappend columns [expr {$j in $taps ? [list $vdd $vdd] : {0 0}}]
+        lappend columns [expr {$j in $taps ? [lrepeat 4 $vdd] : {0 0 0 0}}]
     }
     for {set j 0} {$j < 28} {incr j} {
         lappend names v(q$j)
-        lappend columns [expr {$j < 12 ? [list $vdd $vdd] : {0 0}}]
+        lappend columns [list [expr {$j < 12 ? $vdd : 0}] [expr {$j < 12 ? $vdd : 0}] \
+            [expr {$j > 20 ? $vdd : 0}] [expr {$j > 20 ? $vdd : 0}]]
     }
     write_run [file join $folder codes.dat] $names $columns
     return $folder
@@ -122,6 +126,21 @@ test line-decoded-sign {a ring 1000 ppm fast of series resonance reads about +10
     lassign [post [line_run fast $period 0.0 $good_taps]] code figures
     expr {abs([dict get $figures inj_error_ppm] - 1000.0) < 1.0}
 } -result 1
+
+test line-codes {stage-3 codes read before edges 11 and 12, and CLK_INJ from the second edge} -body {
+    lassign [post [line_run codes 100e-9 0.0 $good_taps]] code figures
+    list $code [dict get $figures stage3_rise_top] [dict get $figures stage3_fall_top] [dict get $figures inj_periods]
+} -result {0 11 20 2}
+
+test line-rails {the rail over the latch, edge 9 to half a period after edge 11, and over the ring} -body {
+    lassign [post [line_run rails 100e-9 0.0 $good_taps]] code figures
+    set period [expr {1.0 / [measure::series_hz]}]
+    # the square's ramps cross half way 0.5 ns after each edge
+    set latch [expr {1200.0 + (950.5e-9 + 1150.5e-9 + $period / 2) / 2 * 1e6}]
+    set ring [expr {1200.0 + (1300.5e-9 + $period + 1.8e-6) / 2 * 1e6}]
+    list $code [expr {abs([dict get $figures rail_latch_mv] - $latch) < 1e-4}] \
+        [expr {abs([dict get $figures rail_ring_mv] - $ring) < 1e-4}]
+} -result {0 1 1}
 
 test line-code-error {a sample that raised code_error prints no injection error} -body {
     lassign [post [line_run flagged 100e-9 1.2 $good_taps]] code figures

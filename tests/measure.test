@@ -305,5 +305,391 @@ test cli-missing {a missing file exits non-zero and prints no figure} -body {
     list $code [string match "*=*" $output]
 } -result {1 0}
 
+# Synthetic benches
+
+proc time_grid {step stop} {
+    set times {}
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    return $times
+}
+
+# A square of 0 and vdd whose 1 ns ramps cross vdd / 2 exactly at the given times. On a grid of
+# 0.25 ns both samples around a crossing lie on the ramp, so the crossing comes back exactly.
+proc square_wave {times rises falls {vdd 1.2}} {
+    set edges [lsort -real -index 0 [concat [lmap t $rises {list $t $vdd}] [lmap t $falls {list $t 0.0}]]]
+    set count [llength $edges]
+    set index 0
+    set values {}
+    foreach time $times {
+        while {$index < $count && [lindex $edges $index 0] - 0.5e-9 <= $time} {
+            incr index
+        }
+        if {$index == 0} {
+            lappend values 0.0
+            continue
+        }
+        lassign [lindex $edges [expr {$index - 1}]] edge target
+        set before [expr {$index > 1 ? [lindex $edges [expr {$index - 2}] 1] : 0.0}]
+        set progress [expr {min(1.0, ($time - $edge + 0.5e-9) / 1e-9)}]
+        lappend values [expr {$before + ($target - $before) * $progress}]
+    }
+    return $values
+}
+
+# A crystal current of half sines whose rising zero crossings come every 100 ns from 20 ns and
+# whose falling ones come 50 ns later plus 0.5 ps a cycle, so its falling period is 0.5 ps
+# longer than its rising one and a pair taken on the wrong edge shows
+proc crystal_wave {times {amplitude 1e-6}} {
+    global pi
+    set zeros {}
+    for {set n 0} {$n < 40} {incr n} {
+        lappend zeros [expr {20e-9 + $n * 100e-9}] [expr {70e-9 + $n * 100.0005e-9}]
+    }
+    set index 0
+    set values {}
+    foreach time $times {
+        while {$index < [llength $zeros] && [lindex $zeros $index] <= $time} {
+            incr index
+        }
+        if {$index == 0 || $index == [llength $zeros]} {
+            lappend values 0.0
+            continue
+        }
+        set from [lindex $zeros [expr {$index - 1}]]
+        set to [lindex $zeros $index]
+        set sign [expr {$index % 2 ? 1.0 : -1.0}]
+        lappend values [expr {$sign * $amplitude * sin($pi * ($time - $from) / ($to - $from))}]
+    }
+    return $values
+}
+
+# CLK_REF with a pulse from 60 to 130 ns, across START or the release, then rising edge k at
+# 150 ns plus periods 1 to k - 1, where period k is 100 ns + k ps, and each fall 50 ns + 3k ps
+# after its rise. Against crystal_wave rising period k is k ps long and falling period k is
+# k + 2.5 ps long, so every period has its own error. Edge k is index k of the lists.
+proc reference_edges {count} {
+    set rises {60e-9}
+    set falls {130e-9}
+    set time 150e-9
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend rises $time
+        lappend falls [expr {$time + 50e-9 + 3e-12 * $k}]
+        set time [expr {$time + 100e-9 + 1e-12 * $k}]
+    }
+    return [list $rises $falls]
+}
+
+# CLK_INJ from on: cycle m (from edge m to m + 1, counted from 0) lasts 100 ns + 2m ps
+proc inject_edges {on count} {
+    set edges {}
+    set time [expr {$on + 20e-9}]
+    for {set m 0} {$m < $count} {incr m} {
+        lappend edges $time
+        set time [expr {$time + 100e-9 + 2e-12 * $m}]
+    }
+    return $edges
+}
+
+proc ps {seconds} {
+    format %.3f [expr {$seconds * 1e12}]
+}
+
+proc run_post {bench folder args} {
+    global root
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.2
+    set code [catch {exec [info nameofexecutable] [file join $root benches $bench] {*}$args 2>@1} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $code $figures $output]
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set grid [time_grid 0.25e-9 1.6e-6]
+lassign [reference_edges 13] reference_rises reference_falls
+set reference [square_wave $grid $reference_rises $reference_falls]
+set crystal [crystal_wave $grid]
+set start_wave [square_wave $grid {100e-9} {}]
+
+# Edge picking
+
+test first-edge {the first edge after a time, and an error when none comes} -body {
+    set times [time_grid 0.25e-9 500e-9]
+    set values [square_wave $times {100e-9 300e-9} {200e-9}]
+    list [ps [measure::first_edge $times $values 0.6 rising]] [ps [measure::first_edge $times $values 0.6 rising 150e-9]] \
+        [ps [measure::first_edge $times $values 0.6 falling 0 250e-9]] \
+        [catch {measure::first_edge $times $values 0.6 rising 350e-9} message] $message
+} -result {100000.000 300000.000 200000.000 1 {no rising edge after 350e-9}}
+
+test last-edge {the last rising edge, and an error on a flat signal} -body {
+    set times [time_grid 0.25e-9 500e-9]
+    set values [square_wave $times {100e-9 300e-9} {200e-9}]
+    list [ps [measure::last_edge $times $values 0.6 rising]] \
+        [catch {measure::last_edge $times [lrepeat [llength $times] 0.0] 0.6 rising}]
+} -result {300000.000 1}
+
+test edges-after {the first edges after START, none before it, and too few is an error} -body {
+    set edges [measure::edges_after $grid $reference 0.6 rising 100e-9 3]
+    list [all_near $edges [lrange $reference_rises 1 3] 1e-18] \
+        [catch {measure::edges_after $grid $reference 0.6 rising 100e-9 14} message] $message
+} -result {1 1 {only 13 rising edges after 100e-9, 14 needed}}
+
+test edge-number {edges counted from 1, and an edge that never came is an error} -body {
+    list [measure::edge_number {1e-7 2e-7 3e-7} 1] [measure::edge_number {1e-7 2e-7 3e-7} 3] \
+        [catch {measure::edge_number {1e-7 2e-7 3e-7} 4} message] $message \
+        [catch {measure::edge_number {1e-7 2e-7 3e-7} 0}]
+} -result {1e-7 3e-7 1 {edge 4 never came, only 3 did} 1}
+
+test falls-after {the fall after each rise, and an absent falling edge is an error} -body {
+    set times [time_grid 0.25e-9 500e-9]
+    set values [square_wave $times {100e-9 300e-9} {150e-9}]
+    list [ps [lindex [measure::falls_after $times $values 0.6 {100e-9}] 0]] \
+        [catch {measure::falls_after $times $values 0.6 {100e-9 300e-9}} message] $message
+} -result {150000.000 1 {no falling edge after the rising edge at 300e-9}}
+
+# Stage periods
+
+test latched-errors {each period less the crystal's, k ps on rising period k, k + 2.5 on falling} -body {
+    set rises [lrange $reference_rises 1 12]
+    set falls [measure::falls_after $grid $reference 0.6 [lrange $rises 0 10]]
+    list [lmap error [measure::latched_errors $grid $crystal $rises rising] {ps $error}] \
+        [lmap error [measure::latched_errors $grid $crystal $falls falling] {ps $error}]
+} -result {{1.000 2.000 3.000 4.000 5.000 6.000 7.000 8.000 9.000 10.000 11.000} {3.500 4.500 5.500 6.500 7.500 8.500 9.500 10.500 11.500 12.500}}
+
+test stage3-pairs {stage 3 latches rising edges 9 to 10 and the falls after edges 10 and 11} -body {
+    set pairs [measure::stage3_pairs $grid $reference 0.6 100e-9]
+    list [all_near [dict get $pairs rise] [lrange $reference_rises 9 10] 1e-18] \
+        [all_near [dict get $pairs fall] [lrange $reference_falls 10 11] 1e-18] \
+        [all_near [dict get $pairs window] [list [lindex $reference_rises 9] [lindex $reference_falls 11]] 1e-18]
+} -result {1 1 1}
+
+test stage3-errors {the stage-3 figures are rising period 9 and falling period 10, not a neighbour} -body {
+    set pairs [measure::stage3_pairs $grid $reference 0.6 100e-9]
+    list [ps [lindex [measure::latched_errors $grid $crystal [dict get $pairs rise] rising] 0]] \
+        [ps [lindex [measure::latched_errors $grid $crystal [dict get $pairs fall] falling] 0]]
+} -result {9.000 12.500}
+
+test stage3-start {edges before START do not count, so a later START moves the pair} -body {
+    set late [measure::stage3_pairs $grid $reference 0.6 200e-9]
+    list [all_near [dict get $late rise] [lrange $reference_rises 10 11] 1e-18] \
+        [ps [lindex [measure::latched_errors $grid $crystal [dict get $late rise] rising] 0]]
+} -result {1 10.000}
+
+test stage3-short {ten rising edges after START, or no fall after edge 11, is an error} -body {
+    set times [time_grid 0.25e-9 1.25e-6]
+    lassign [reference_edges 11] rises falls
+    set ten [square_wave $times [lrange $rises 0 10] [lrange $falls 0 9]]
+    set held [square_wave $times $rises [lrange $falls 0 10]]
+    list [catch {measure::stage3_pairs $times $ten 0.6 100e-9} first] $first \
+        [catch {measure::stage3_pairs $times $held 0.6 100e-9} second] [string match "no falling edge*" $second]
+} -result {1 {only 10 rising edges after 100e-9, 11 needed} 1 1}
+
+test stage-periods {stages 1 and 2 take rising periods 5 and 7, stage 3 rising 9 and falling 10} -body {
+    set rising {1 2 3 4 5 6 7 8 9 10 11}
+    set falling {101 102 103 104 105 106 107 108 109 110}
+    list [measure::stage_periods $rising $falling] \
+        [catch {measure::stage_periods $rising [lrange $falling 0 8]}] [catch {measure::stage_periods {1 2} $falling}]
+} -result {{stage1 5 stage2 7 stage3_rise 9 stage3_fall 110} 1 1}
+
+# TIA hold
+
+test hold-edges {twelve rising edges from the release, and the falls after the first eleven} -body {
+    set active [square_wave $grid {120e-9} {}]
+    set hold [measure::hold_edges $grid $reference $active 0.6]
+    list [ps [dict get $hold release]] [all_near [dict get $hold rises] [lrange $reference_rises 1 12] 1e-18] \
+        [all_near [dict get $hold falls] [lrange $reference_falls 1 11] 1e-18] \
+        [all_near [dict get $hold span] [list [lindex $reference_rises 1] [lindex $reference_rises 12]] 1e-18]
+} -result {120000.000 1 1 1}
+
+test hold-figures {the hold's stage figures match the whole circuit's pairs} -body {
+    set active [square_wave $grid {120e-9} {}]
+    set hold [measure::hold_edges $grid $reference $active 0.6]
+    set rising [measure::latched_errors $grid $crystal [dict get $hold rises] rising]
+    set falling [measure::latched_errors $grid $crystal [dict get $hold falls] falling]
+    dict map {stage error} [measure::stage_periods $rising $falling] {ps $error}
+} -result {stage1 5.000 stage2 7.000 stage3_rise 9.000 stage3_fall 12.500}
+
+test hold-missing {no release, or eleven edges after it, is an error} -body {
+    set flat [lrepeat [llength $grid] 0.0]
+    set late [square_wave $grid {300e-9} {}]
+    list [catch {measure::hold_edges $grid $reference $flat 0.6} first] $first \
+        [catch {measure::hold_edges $grid $reference $late 0.6} second] $second
+} -result {1 {the hold never released (no rising edge of ACTIVE)} 1 {only 11 rising edges after 3e-7, 12 needed}}
+
+test shortest-pulse {a 3 ns runt inside the window, none outside it, too few edges an error} -body {
+    set times [time_grid 0.25e-9 600e-9]
+    set values [square_wave $times {100e-9 200e-9 400e-9} {150e-9 203e-9 450e-9}]
+    list [ps [measure::shortest_pulse $times $values 0.6 0 500e-9]] \
+        [ps [measure::shortest_pulse $times $values 0.6 300e-9 500e-9]] \
+        [catch {measure::shortest_pulse $times $values 0.6 420e-9 500e-9}]
+} -result {3000.000 50000.000 1}
+
+# Injection
+
+test drive-window {drv_en's first rise after START and the first fall after it} -body {
+    set times [time_grid 0.25e-9 1.5e-6]
+    set drive [square_wave $times {50e-9 500e-9 1300e-9} {70e-9 1200e-9 1400e-9}]
+    set window [measure::drive_window $times $drive 0.6 100e-9]
+    list [dict get $window injected] [ps [dict get $window on]] [ps [dict get $window off]]
+} -result {1 500000.000 1200000.000}
+
+test drive-open {a drv_en that never falls runs to the last sample, one that never rises is no injection} -body {
+    set times [time_grid 0.25e-9 1.5e-6]
+    set open [measure::drive_window $times [square_wave $times {500e-9} {}] 0.6 100e-9]
+    set none [measure::drive_window $times [square_wave $times {50e-9} {70e-9}] 0.6 100e-9]
+    list [dict get $open injected] [ps [dict get $open off]] [dict get $none injected] [ps [dict get $none on]]
+} -result {1 1500000.000 0 1500000.000}
+
+test injection-end {the whole run's injection ends when drv_en falls, and needs READY} -body {
+    set times [time_grid 0.25e-9 1.5e-6]
+    set drive [square_wave $times {500e-9} {1200e-9}]
+    set ready [square_wave $times {1210e-9} {}]
+    set flat [lrepeat [llength $times] 0.0]
+    list [ps [measure::injection_end $times $drive $ready 0.6 500e-9]] \
+        [catch {measure::injection_end $times $drive $flat 0.6 500e-9} first] $first \
+        [catch {measure::injection_end $times [square_wave $times {500e-9} {}] $ready 0.6 500e-9} second] $second
+} -result {1200000.000 1 {READY never rose after drv_en did at 500e-9} 1 {drv_en never fell after 500e-9}}
+
+test inject-window {cycles 2 to 12 in the calibration run, 13 to 23 in the whole run} -body {
+    set edges [inject_edges 500e-9 30]
+    set figures {}
+    foreach bench {calibration top} {
+        lassign [measure::inject_window $bench $edges] from to
+        lappend figures [measure::inject_cycles $bench] [ps [expr {($to - $from) / 10.0 - 100e-9}]]
+    }
+    set figures
+} -result {{2 12} 13.000 {13 23} 35.000}
+
+test inject-window-short {a run that stops before the window ends, or an unknown bench, is an error} -body {
+    set edges [inject_edges 500e-9 12]
+    list [catch {measure::inject_window calibration $edges} message] $message \
+        [llength [measure::inject_window calibration [inject_edges 500e-9 13]]] [catch {measure::inject_cycles line}]
+} -result {1 {only 12 CLK_INJ edges, the window ends at edge 12} 2 1}
+
+test ringing-zeros {cycles 2 to 8 of the ringing, and injection starting too soon is an error} -body {
+    set zeros [measure::ringing_zeros $grid $crystal 20e-9 100e-9 1e-6]
+    list [lmap zero $zeros {ps $zero}] [catch {measure::ringing_zeros $grid $crystal 20e-9 100e-9 700e-9}]
+} -result {{220000.000 320000.000 420000.000 520000.000 620000.000 720000.000 820000.000} 1}
+
+# Delay line bench
+
+test line-code-times {the codes are read 5 ns before CLK_REF edges 11 and 12} -body {
+    set edges [lrange $reference_rises 1 end]
+    list [all_near [measure::line_code_times $edges] \
+        [list [expr {[lindex $reference_rises 11] - 5e-9}] [expr {[lindex $reference_rises 12] - 5e-9}]] 1e-18] \
+        [catch {measure::line_code_times [lrange $edges 0 10]} message] $message
+} -result {1 1 {edge 12 never came, only 11 did}}
+
+test line-rail-windows {the latch from edge 9 to half a period after edge 11, the ring a period after closure} -body {
+    set edges [lrange $reference_rises 1 end]
+    set windows [measure::line_rail_windows $edges 1.3e-6 1.8e-6 100e-9]
+    list [all_near [dict get $windows latch] [list [lindex $reference_rises 9] [expr {[lindex $reference_rises 11] + 50e-9}]] 1e-18] \
+        [all_near [dict get $windows ring] {1.4e-6 1.8e-6} 1e-18] \
+        [catch {measure::line_rail_windows [lrange $edges 0 9] 1.3e-6 1.8e-6 100e-9}]
+} -result {1 1 1}
+
+test line-rail-average {a rail that rises 1 mV a microsecond reads the latch window's midpoint} -body {
+    set rail [lmap time $grid {expr {1.2 + 1e3 * $time}}]
+    set windows [measure::line_rail_windows [lrange $reference_rises 1 end] 1.3e-6 1.6e-6 100e-9]
+    lassign [dict get $windows latch] from to
+    format %.4f [expr {([measure::average $grid $rail $from $to] - 1.2) * 1e6}]
+} -result [format %.4f [expr {([lindex $reference_rises 9] + [lindex $reference_rises 11] + 50e-9) / 2 * 1e9}]]
+
+test even-loops {an even number of loops from the second edge, and too few edges an error} -body {
+    list [measure::even_loops {1 2 3 4 5 6 7}] [measure::even_loops {1 2 3 4 5 6 7 8}] [measure::even_loops {1 2 3}] \
+        [catch {measure::even_loops {1 2}} message] $message
+} -result {{1 5} {1 7} {1 1} 1 {only 2 CLK_INJ edges after ring closure, 3 needed}}
+
+test high-low {high and low time over whole loops, and no loop is an error} -body {
+    set times [time_grid 0.25e-9 800e-9]
+    set rises {300e-9 400e-9 500e-9 600e-9 700e-9}
+    set falls {360e-9 460e-9 560e-9 660e-9 760e-9}
+    set out [square_wave $times $rises $falls]
+    list [lmap value [measure::high_low $times $out 0.6 250e-9] {ps $value}] \
+        [catch {measure::high_low $times $out 0.6 650e-9} message] $message
+} -result {{240000.000 160000.000} 1 {only 1 rising edges after 650e-9, 2 needed}}
+
+test line-taps {one high select line gives its tap, none or two give -1, and the top bank bit} -body {
+    set names {}
+    set columns {}
+    foreach {name value} {sel0 0 sel1 1.2 sel2 0 sel3 1.2 sel4 1.2 q0 1.2 q1 1.2 q2 0 q3 1.2} {
+        lappend names time v($name)
+        lappend columns {0 1e-6} [list $value $value]
+    }
+    for {set j 4} {$j < 28} {incr j} {
+        lappend names time v(q$j)
+        lappend columns {0 1e-6} {0 0}
+    }
+    set codes [dict create path codes names $names columns $columns]
+    list [measure::selected_tap $codes 0 3 1e-6 0.6] [measure::selected_tap $codes 0 1 1e-6 0.6] \
+        [measure::selected_tap $codes 2 3 1e-6 0.6] [measure::top_tap $codes 0.5e-6 1 0.6] [measure::top_tap $codes 0.5e-6 0 0.6]
+} -result {1 -1 -1 3 27}
+
+# Post scripts on synthetic runs
+
+test tia-step-post {the TIA bench prints every period's error, the stage figures and the 20 ns low pulse after the release} -body {
+    set folder [file join $scratch tia_step]
+    file mkdir $folder
+    set active [square_wave $grid {120e-9} {}]
+    set path [wrdata_file tia_step.dat {i(vim) v(clk_ref) v(start) v(xtia.act)} $grid $crystal $reference $start_wave $active]
+    file rename $path [file join $folder tia_step.dat]
+    lassign [run_post tia_step_post.tcl $folder] code figures
+    list $code [dict get $figures clk_ref_rise_1_ps] [dict get $figures clk_ref_fall_10_ps] \
+        [dict get $figures clk_ref_stage1_ps] [dict get $figures clk_ref_stage2_ps] \
+        [dict get $figures clk_ref_stage3_rise_ps] [dict get $figures clk_ref_stage3_fall_ps] \
+        [dict get $figures clk_ref_min_pulse_ns] \
+        [expr {[dict get $figures ringing_pull_ppm] == [format %.1f [expr {(10e6 / [measure::series_hz] - 1) * 1e6}]]}]
+} -result {0 1.00 12.50 5.00 7.00 9.00 12.50 20.00 1}
+
+# A calibration run on a 0.25 ns grid to 2.9 us: START at 100 ns, CLK_REF as above, drv_en
+# from 1.3 us, CLK_INJ 20 ns later with one stray pulse before, READY and code_error low, a flat
+# rail
+proc calibration_run {name reference_wave} {
+    global scratch pi
+    set times [time_grid 0.25e-9 2.9e-6]
+    set drive [square_wave $times {1.3e-6} {}]
+    set inject_rises [concat {500e-9} [inject_edges 1.3e-6 16]]
+    set inject [square_wave $times $inject_rises [lmap edge $inject_rises {expr {$edge + 50e-9}}]]
+    set flat [lrepeat [llength $times] 0.0]
+    set rail [lrepeat [llength $times] 1.2]
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set path [wrdata_file $name.dat \
+        {i(vim) v(xdut.clk_ref) v(xdut.clk_inj) v(xdut.drv_en) v(ready) v(xdut.code_error) v(start) v(xdut.ring) v(xdut.vdd_line) v(xi) v(xo)} \
+        $times [crystal_wave $times] [{*}$reference_wave $times] $inject $drive $flat $flat \
+        [square_wave $times {100e-9} {}] $flat $rail $flat $rail]
+    file rename $path [file join $folder calibration.dat]
+    return $folder
+}
+
+proc synthetic_reference {times} {
+    lassign [reference_edges 13] rises falls
+    square_wave $times $rises $falls
+}
+
+test calibration-post {the calibration bench's stage-3 pairs, enable cycles and injection window} -body {
+    lassign [run_post top_post.tcl [calibration_run calibration synthetic_reference] calibration] code figures
+    list $code [dict get $figures decoded] [format %.3f [dict get $figures clk_ref_stage3_rise_ps]] \
+        [format %.3f [dict get $figures clk_ref_stage3_fall_ps]] [format %.6f [dict get $figures enable_cycles]] \
+        [dict get $figures drive_cycles] [format %.3f [dict get $figures inj_vs_latched_ps]] \
+        [expr {abs([dict get $figures rail_shift_uv]) < 1e-6}]
+} -result [list 0 1 9.000 12.500 [format %.6f [expr {1.2e-6 * [measure::series_hz]}]] 16 2.000 1]
+
+proc short_reference {times} {
+    lassign [reference_edges 10] rises falls
+    square_wave $times $rises $falls
+}
+
+test calibration-short {a calibration run with ten CLK_REF edges after START prints no stage-3 figure} -body {
+    lassign [run_post top_post.tcl [calibration_run short short_reference] calibration] code figures output
+    list $code [dict exists $figures clk_ref_stage3_rise_ps] [string match "*only 10 rising edges*" $output]
+} -result {1 0 1}
+
 # Leave the counts for all.tcl to report.
 file delete -force $scratch

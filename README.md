@@ -30,7 +30,7 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 26 / 22 | 11 / 7 | 23 / 20 | line, runs tg-* |
 | Delay line alone: rising against falling loop delay (ppm) | | -3,802 | -27,531 | +763 | line, runs tg-* |
 | Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +51 | +69 | line, runs tg-* |
-| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 4 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (before the bias-line gates) |
+| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 5 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (superseded: commit fa0bf54, before the bias-line gates, not recounted) |
 | Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, runs pshunt-typ, -slow, -fast |
 | Injection error over the first injection cycles (ppm) | within 2000 | -976 | -6,869 (unmet) | -1,600 | calibration, runs pshunt-* |
 | START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, runs pshunt-* |
@@ -58,18 +58,19 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two and a half hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 10 ps at every corner. At slow the ring runs 714 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's own figures are from runs before these changes. Its thirty mismatch samples (line mismatch record, before the bias-line gates) decoded in 17 cases and met 2,000 ppm in 5; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two and a half hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 10 ps at every corner. At slow the ring runs 714 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's own figures are from runs before these changes. Its thirty mismatch samples (line mismatch record, before the bias-line gates, superseded) decoded in 17 cases and met 2,000 ppm in 6; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
-The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, netgen, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
+The tools are those of this machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, KLayout, netgen, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`, and gnuplot for the plots. The sign-off command `signoff` is a tool the project needs; it runs every bench at the corners and judges each figure against the specification. Only a run that ends in SIGNOFF PASS is signed off.
 
 ```
 make tt      # whole circuit at typical, START to the end of injection (hours of CPU)
-make test    # Tcl measurement tests, ending with 'N passed, N failed'
+make test    # Tcl measurement and model tests, ending with 'N passed, N failed'
+make model   # block benches at typical, then the real-number model (CORNER=slow or fast)
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make model` runs the model bench at one corner (`CORNER=typ`, `slow` or `fast`): the block benches and the delay line on transistors, then the real-number model in Icarus (doc/model.md). `make xtal-sweep` runs the model over the injection error and the crystal's motional parameters from the parameters of the last typical model run, `make pierce-settle` runs the Pierce core with the crystal until its envelope settles, and `make plots` draws the datasheet's plots with gnuplot. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Pins
 
@@ -99,10 +100,11 @@ The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic f
 | rtl/ | the sequencer and its d_cosim wrapper |
 | layout/ | the Magic script that draws the TIA core, and the KLayout script that renders its picture; the GDS and the extraction stay in build/ |
 | benches/ | ngspice testbenches and their Tcl post scripts; the sequencer's bindings (`sequencer_*.inc`) are generated by `scripts/gen_sequencer_netlists.tcl` |
-| scripts/ | Tcl measurement code, the netlist generators, the synthesis and flow scripts |
+| model/ | the real-number model (`period_latch_model.sv`, Icarus) and its Tcl glue |
+| scripts/ | Tcl measurement code, the netlist generators, the synthesis and flow scripts, the crystal sweep and the plot scripts (gnuplot) |
 | signoff/ | the sign-off configurations (the macro's, and the drawn TIA core's), the locked limits and the pending list |
-| tests/ | Tcl tests of the measurement code and the line's post script; the planted faults in tests/faults/ |
-| doc/ | design notes, the design review, the failure notes and the records of the long runs (crossings, line mismatch) |
+| tests/ | Tcl tests of the measurement code, the post scripts and the model; the planted faults in tests/faults/; test inputs in tests/cases/ |
+| doc/ | the datasheet, design notes, the design review, the failure notes and the records of the long runs (crossings, line mismatch, Pierce settling, crystal sweep) |
 
 ## CPU time of the benches
 

@@ -30,11 +30,11 @@ C1 and C2 are 20 pF of cap_cmim each. LOADS ties their bottom plates to VSS thro
 
 ### Amplitude loop
 
-A current-limited core settles where its large-signal gain has fallen to the loss, and with a small-signal margin of 3 that is about 560 uA. We therefore regulate the bias. XI is AC-coupled (2 pF) onto the gates of two PMOS detectors (32 um / 0.5 um), biased by a wide PMOS diode that carries a quarter of a VBN unit (about 2.5 uA). At that density they run near weak inversion, and their mean current more than doubles between no swing and 0.1 V.
+A current-limited core settles where its large-signal gain has fallen to the loss, and with a small-signal margin of 3 that is about 560 uA. We therefore regulate the bias. XI is AC-coupled (2.5 pF) onto the gates of two PMOS detectors (32 um / 0.5 um), biased by a wide PMOS diode that carries a quarter of a VBN unit (about 2.5 uA). At that density they run near weak inversion, and their mean current more than doubles between no swing and 0.1 V. The coupling sets the regulated swing, because about 0.3 pF of gate sits behind it. With 2 pF the loop settled well above 200 uA at typical (R_neg at 200 uA was still 117 ohm after 20 us in hand run pa-exp2), and 2.5 pF brings it to about 205 uA.
 
-One detector feeds node ctl, where an NMOS copy of VBN sinks about 6 uA. A PMOS diode on ctl carries the difference, and the run and start devices of the core mirror it through a 250 kOhm and 2 pF filter. With no swing the run device carries about 86 uA, and the core current falls as the swing grows, reaching zero when the detector current passes the VBN copy. Near 200 uA of motional current a 10% rise in amplitude roughly halves the core current.
+One detector feeds node ctl, where an NMOS copy of VBN sinks about 6 uA. A PMOS diode on ctl carries the difference, and the run and start devices of the core mirror it through a 250 kOhm and 2 pF filter. With no swing the run device carries about 86 uA, and the core current falls as the swing grows, reaching zero when the detector current passes the VBN copy.
 
-The loop has one slow pole, the crystal envelope itself. Near the target it settles with about 100 us, far slower than the 0.5 us filter, so the amplitude cannot ring. The 60 us runs described under the results approach the target monotonically from both sides.
+Near the target R_neg falls by about 2.3 ohm per uA of motional current, so the envelope settles with 2 Lm / (A dR_neg/dA), about 100 us at typical. Everything else in the loop is fast in small signal. From the detector current at ctl to the core gates the group delay is 0.75 us, and from a change of the core current to the XI bias point it is 1.3 us (both at the operating point without swing). A sudden swing is another matter. The detector then pulls ctl up and switches the core off for about 1.5 us, the XO mean falls to about 0.1 V, and the loop needs about 3 us to recover, with a tail of about 10 us in the XO mean (hand runs pa-diag and pa-exp2 at typical). During start-up the envelope moves by less than 1% a microsecond, so the loop follows it closely, and the settling runs below approach the target from both sides without passing it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +47,7 @@ The loop has one slow pole, the crystal envelope itself. Near the target it sett
 
 ### Start bias
 
-The start group adds twice the run device, so the core starts at three times its run current. It is switched at its drain by a PMOS whose gate is the latched output (trip) of the second detector. That detector compares its mean current with about 4 uA from VBN on a 2 pF node (det). It trips a little below the regulated swing, and a weak PMOS then holds det high until the next reset. Because the start group hangs on the same ctl diode, the loop also limits the amplitude while the start bias is on.
+The start group adds twice the run device, so the core starts at three times its run current. It is switched at its drain by a PMOS whose gate is the latched output (trip) of the second detector. That detector compares its mean current with about 4 uA from VBN on a 2 pF node (det). It trips at about 137 uA of motional current at typical (the pierce bench's start copies), two thirds of the settled amplitude, and a weak PMOS then holds det high until the next reset. Because the start group hangs on the same ctl diode, the loop also limits the amplitude while the start bias is on.
 
 HOLD keeps det low and the start bias on. The detector reset also pulls the detector gates to VDD, because the drivers swing XI by VDRV and the loop would otherwise switch the core off and keep it off for about 1 us after HOLD falls. With the detectors off, the core draws its full current during the reset (about 430 uA at typical with the start group). We first shorted the gates to their bias instead, but that switch had too little gate drive at the slow corner, and R_neg after release fell to 20 ohm there. The reset is stretched to about 0.85 us after HOLD falls, so the DC step on XI has left the coupling capacitor before the detectors look.
 
@@ -55,36 +55,57 @@ When the drivers let go, XI and XO are left at 0 and VDRV, and XI would need abo
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, run with `signoff sim` on 2026-12-20, one bench at one corner. Every bench with the crystal uses method=trap and a maximum step of 200 ps. At 250 ps trapezoidal integration pulls the resonance 20.6 ppm low, which is just outside the 20 ppm the bare-crystal check allows.
+All figures are from the schematic with estimated wire loads, run with `signoff sim`, one bench at one corner. Every bench with the crystal uses method=trap and a maximum step of 200 ps. At 250 ps trapezoidal integration pulls the resonance 20.6 ppm low, which is just outside the 20 ppm the bare-crystal check allows. The xtal and driver rows are from 2026-12-20, before the coupling capacitor grew from 2 to 2.5 pF. That change leaves the idle core as it was, because the coupling switch is open while EN is low.
 
 | Figure | Bench | typ | slow | fast |
 |---|---|---|---|---|
 | xtal_freq_error_ppm | xtal | -13.2 | -13.2 | -13.2 |
 | xtal_q_error_pct | xtal | 0.15 | 0.15 | 0.15 |
-| rneg_ratio (run bias, small-signal) | pierce | 4.04 | 4.13 | 4.06 |
-| rneg_0p3 (ohm, at 61 uA) | pierce | 383 | 383 | 392 |
-| rneg_0p6 (ohm, at 121 uA) | pierce | 302 | 264 | 330 |
-| rneg_1p0 (ohm, at 200 uA) | pierce | 14 | -9 | 150 |
-| rneg_1p5 (ohm, at 299 uA) | pierce | -17 | -11 | -19 |
-| im_ss_ua (short runs) | pierce | 176 | 168 | 229 |
-| rneg_release (ohm, start bias, from about 100 uA) | pierce | 727 | 707 | 589 |
-| start_held | pierce | 1 | 1 | 1 |
 | im_end_ua | driver | 181 | 170 | 188 |
 | rdrv_rise_ohm | driver | 133 | 195 | 95 |
 | rdrv_fall_ohm | driver | 134 | 198 | 112 |
 | ipd_vdd_ua (driver and idle core) | driver | 0.006 | 0.0002 | 0.31 |
 | ipd_vdrv_ua | driver | -0.001 | 0.000 | -0.088 |
 
-The pierce runs start at 0.3, 0.6, 1.0 and 1.5 of 200 uA, and R_neg comes from the envelope growth between one-cycle windows at 1.2 and 2.5 us. im_ss_ua interpolates between the two runs on either side of Rm. The XI bias point moves with the core current through R_F C1 (about 20 us), so these short runs do not see the settled bias point, and im_ss_ua reads low near the target.
+### Pierce bench
 
-The settled amplitude was checked at typical with two longer runs (60 us each, hand-run ngspice decks outside the project, not part of any bench). They used an earlier netlist whose loop filter was 500 kOhm (1 us) and which lacked the reset switch on the detector gates, otherwise the same. They have not been repeated on the final netlist. Started at 260 uA and at 140 uA, the envelopes moved monotonically to 231.7 and 162.8 uA. Their final growth rates give R_neg of about 19 ohm at 232 uA and 206 ohm at 163 uA, which puts the crossing of Rm at about 200 uA. Each took about 490 s of CPU, too long for the bench.
+The pierce bench was run on 2026-12-22 on commit 4bf79ad with uncommitted changes to spice/pierce_core.sp and benches/pierce.sp, in runs pa-pierce-typ, pa-pierce-slow and pa-pierce-fast under build/signoff.
 
-One thread took about 1 s for xtal, 171 to 182 s for pierce and 133 to 144 s for driver, with other simulations sharing the machine. Both transistor benches are over the one minute that the architecture budgets for a block bench. The pierce core has 43 MOS devices, 13 rhigh resistors and 8 cap_cmim capacitors, and the driver has 31 MOS devices and 2 rhigh resistors.
+@PIERCE_TABLE@
+
+Each copy of the core starts from its operating point with the crystal set to a share of 200 uA, and R_neg comes from the envelope growth between one-cycle windows at 1.2 and 1.7 us. The run copies start with the start detector tripped. In the start copies a source holds det at 0.4 VDD through 1 kOhm, so the start group stays on at every swing, and the source's mean current is the start detector's excess over its sink. trip_frac is the motional current where that excess crosses zero (a quadratic through three start copies), divided by im_ss_ua. i_run_ua and i_start_ua are the mean VDD currents of the core alone over five cycles from 1.2 us, interpolated to im_ss_ua. tau_filter_us and tau_bias_us are group delays from .ac runs at the operating point: from a current into ctl to the core gates (ctlf), and from a current into XO to XI. The driven copy lets go at 0.3 us. rneg_release comes from its growth between 0.2 and 1.4 us after HOLD falls, and start_held asks that trip stays low until 1.5 us after HOLD falls, about 0.65 us after the detectors start to look.
+
+Far from the target the short runs read the loop as it settles, but near the target they do not. The kick to 200 uA switches the core off for about 1.5 us (see the amplitude loop), and rneg_1p0 is read while the core recovers. At 120 uA the bench reads 269 ohm at typical, and the settling run from below passes 120 uA with 272 ohm. At 200 uA it reads -6 ohm, where the settled loop has R_neg close to Rm. im_ss_ua from the short runs is therefore 169 uA at typical against about 205 uA settled (18% low), and trip_frac, i_run_ua and i_start_ua, which are scaled to or taken at im_ss_ua, carry the same error. The start detector's trip point itself, 0.81 times im_ss_ua, is a motional current of about 137 uA at typical, or 0.67 of the settled amplitude.
+
+We tried to start the short runs from the settled state instead. A switch put 10 kOhm across the pins (and in some runs 1 kOhm or 43 kOhm across the filter resistor) until 0.5 or 2 us and then opened. The XO mean then followed XI's, but the core-off excursion still happened, and after 3.5 us the aided copies were no closer to the settled R_neg than the plain ones (hand runs pa-new1 to pa-new3, pa-diag and pa-chk, whose decks are not kept in the project). On the 2 pF netlist R_neg at 200 uA came within 3 ohm of its settled value about 6 us after the kick (pa-exp2), and the nine copies at that length would cost nearly three times the present bench.
+
+### Settling
+
+The pierce_settle bench runs the core with the same neighbours as the pierce bench (mirror, TIA in RUN, 2 pF on each pin, 0.5 ohm in each rail) from 0.5 or 1.2 of 200 uA, one start a run, and samples the envelope every 1 us. The settled amplitude and the time constant come from a three-point exponential fit to 10 us means spread over the second half of the run. The runs below were made on 2026-12-22 on commit 4bf79ad with uncommitted changes to spice/pierce_core.sp, with build/scratch/pierce.toml. That configuration takes the TIA core from its schematic rather than its extraction, which cuts the run time by about 40%. In RUN the TIA core is idle and only loads XI. The command was `signoff sim build/scratch/pierce.toml pierce_settle --corner typ --at start=...`.
+
+| Run | Start | Length | im_first_ua (2 us) | im_end_ua | im_fit_ua | tau_fit_us | t10_us | t2_us | overshoot_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pa-settle-typ-1p2 | 1.2 | 170 us | 239.3 | 211.0 | 204.7 | 98 | 50 | not reached | -3.0 | 2309 s |
+| pa-settle-typ-0p5 | 0.5 | 250 us | 100.8 | 182.7 | (219) | (188) | not reached | not reached | -16.5 | 3229 s |
+
+im_end_ua is the mean of the last 5 us. t10_us and t2_us are the last sample outside 10% and 2% of im_fit_ua, and "not reached" means the envelope was still outside at the end. overshoot_pct is how far the envelope went past im_fit_ua in the direction it came from, so a negative value is the closest it got. From 0.5 the fit spans only the climb, and its figures in parentheses are not a settled value.
+
+From 1.2 the envelope falls with the core nearly off and then slows as the loop takes over. It had not passed the settled value after 170 us. From 0.5 the first run started with the start detector latched (the operating point chose det high), so it climbed at run bias. R_neg along that climb was 300 ohm at 100 uA, 272 at 120, 239 at 140, 198 at 160 and 155 at 180 uA, and the fall from 1.2 ended at 85 ohm at 211 uA. Both cross Rm at 205 uA, which agrees with the fit from above. A second run from 0.5 with a nodeset on det (pa-settle-typ-0p5s) gave the same figures, because the latch kept det high through the operating point. The bench now holds det low with .ic for the operating point, so that a run from 0.5 starts at start bias as after HOLD and shows the cut, but that version has not been run. The 1.2 run was also made before that change and started at run bias.
+
+At run bias the climb from 0.5 to within 10% takes well over 250 us, because R_neg is only 150 to 300 ohm on the way. This is the case the start bias is there for.
+
+### Cost
+
+One thread took about 1 s for xtal and 133 to 144 s for driver (2026-12-20). The pierce bench has nine copies of the core, each with its own mirror and TIA, and the injection driver in the driven one. Its CPU times are in the table above, on a machine shared with up to eight other simulations. Before the start copies were added it took 604 s at typical on the same machine earlier that day (pa-base-typ). A version with windows out to 2.2 us took 1158 s at typical. At slow it ran out of signoff's 30 minutes, but the cause was an operating point that did not converge with the ideal source straight on det, which the 1 kOhm now avoids. pierce_settle took 2309 s for 170 us and 3229 s for 250 us with the TIA core's schematic. The pierce core has 43 MOS devices, 13 rhigh resistors and 8 cap_cmim capacitors, and the driver has 31 MOS devices and 2 rhigh resistors.
 
 ## Known gaps
 
-The settled amplitude has only been run at typical. At slow and fast, im_ss_ua comes from the short runs alone, which read about 12% low at typical.
+The pierce bench's im_ss_ua reads about 18% low at typical, because its short runs start from a kick that switches the core off for a while (see Pierce bench). The settled amplitude comes from pierce_settle, which has been run at typical only. Nothing yet shows the settled amplitude at slow and fast.
+
+The start detector trips at about two thirds of the settled amplitude at typical, against the 0.9 that the start-up budget assumes. After the cut the core climbs at run bias, which from two thirds takes of order 200 us at typical (see Settling). A larger sink on det would raise the trip point, but it has not been tried, and no run has yet shown the cut on a settling trajectory.
+
+tau_bias_us is a small-signal figure without swing. At full swing the XO mean settles with about 10 us (pa-exp2), so a model that uses 1.3 us for the bias path is optimistic. Both are far shorter than the envelope's 100 us.
+
+The pierce bench now takes about 16 min of CPU at typical and slow, against about 10 min before the start copies were added (both on a shared machine). Its slow run needs about half of signoff's 30 minutes.
 
 In power-down at the fast corner, the driver and the idle core draw 0.31 uA from VDD, of which 0.09 uA returns into VDRV through the XO pull-up. The net draw from the two supplies is 0.22 uA. The 0.22 uA that flows to VSS is spread over the two XO pull-downs, the core footer stack, the bias and restore switches and the control inverters, and has not been broken down further.
-
-The start detector trip point has not been run against amplitude at any corner. The release run only shows that the start bias is still on 2 us after HOLD falls.

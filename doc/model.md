@@ -1,0 +1,38 @@
+# Real-number model
+
+`model/period_latch_model.sv` follows the macro from START to the Pierce core's steady state in Icarus Verilog, fast enough to sweep (about a second a run). It takes every figure it needs from the block benches at the same corner, so a corner of the model is a corner of the circuit, not a separate guess.
+
+## What it models
+
+The crystal is its motional branch (Lm, Cm, Rm) with C0 and the capacitance of each pin, integrated in real time through the START step, the ringing and the injection. Between source changes the circuit is linear, so each step applies the exact transfer matrix of that step, and a 100-cycle injection keeps its phase to well under a ppm.
+
+| Part | In the model | From |
+|---|---|---|
+| START step | XI held by the TIA and XO pulled to VSS, a step of VDD plus V_M | tia_noise (vm_v) |
+| TIA | each CLK_REF edge at a zero crossing of the motional current plus the TIA's delay, with its rms edge jitter from a seeded generator | tia_noise (jitter_ps), tia_step (hold, edge delay) |
+| Sequencer | the schedule of rtl/sequencer.sv: four blanked edges, stages 1 and 2 launched on edges 5 and 7, stage 3 on edge 9 and on the falling edge after 10, ring closed on edge 12 | rtl/sequencer.sv |
+| Delay line | rising and falling element delays of each stage; stages 1 and 2 hand on the tap below the highest reached, stage 3 is counted on both polarities and the ring carries the mean code plus half an element | chain |
+| Fixed delays | the launch path ahead of stage 1 and the hand-offs into stages 2 and 3 | the transistor line's codes (see below) |
+| Injection | 100 cycles of CLK_INJ, XI and XO driven in antiphase between VSS and VDRV, each through the driver's output resistance; the Pierce loads connect at the first drive edge | driver (vdrv_level, rdrv_rise_ohm, rdrv_fall_ohm) |
+| Pierce core | the envelope moves with (R_neg - Rm) / (2 Lm), with R_neg read from tables at 0.3, 0.6, 1.0 and 1.5 of the steady amplitude at run and at start bias, the start bias cut when a filtered detector passes trip_frac of the steady amplitude, and the XI bias point settling with tau_bias | pierce |
+| Energy | each block's supply current over its phase, and the driver's energy from its integrated current | tia_noise (idd_ma), line (idd_line_ua), pierce (i_run_ua, i_start_ua) |
+
+The CLK_OUT buffer and the idle mirror after READY are not measured by any bench yet, so the model keeps its own estimates for them (0.3 mA and 20 uA), and the energy says so.
+
+The fixed delays need a word. The codes the line decides depend on the launch path ahead of stage 1 and on the replicated hand-offs, which no block bench times. The model bench therefore takes them from the transistor line run at the same corner: the fixed delays are set so that one series-resonance period lands in the middle of the element each transistor code names, and are kept for every later run, so a sweep of the crystal moves the codes as it would on the circuit. The model then decides the same stage-1 and stage-2 codes and the same mean stage-3 code. What it cannot know is where inside the last fine element the period fell, so its own injection error is the error of an ideal line with the transistor element delays.
+
+## The model bench
+
+`benches/model.tcl` is signoff's `model` bench. At its corner it runs tia_noise, chain, tia_step, driver, pierce and line through signoff's header and netlist (the TIA core is its extraction), writes the parameters to `model.par` in its run folder, and runs the model four times:
+
+| Run | Injection error | Figures |
+|---|---|---|
+| noiseless | the model's own line | model_inj_error_ppm, agreement_ppm, startup_cycles_noiseless, energy_nj and its parts |
+| widened low and high | forced to the transistor line's error minus and plus three sigma of the latched period | startup_cycles (the larger of the two) |
+| seeded | the model's own line with jitter (seed jitter_seed) | startup_cycles_seeded |
+
+The latched period's sigma is that of two edges, the square root of two times the TIA's rms edge jitter. The widened runs start from the transistor line's error rather than the model's, because the model places the period in the middle of its last element.
+
+agreement_ppm is the model's noiseless injection error against the transistor line's at the same corner. With the codes matched, it is the transistor line's error beyond the model's, that is the quantisation residue plus every effect the model leaves out (the ring running at a different edge activity than the latch, the closure against its replica, the supply). It must stay within 500 ppm.
+
+`make model` runs the bench at typical (CORNER=slow or fast for the others), and `make xtal-sweep` runs the model over the injection error and over Lm, Cm and Rm from the parameters of the last typical run.
