@@ -83,12 +83,14 @@ xtal-sweep:
 	tclsh scripts/xtal_sweep.tcl $(XTAL_PARAMETERS)
 
 # the datasheet's plots: the model's start-up envelopes from the model runs at the three corners
-# (make model CORNER=typ, slow and fast first), and the injection error from its table
+# (make model CORNER=typ, slow and fast first, or MODEL_RESULTS naming another run's folders, with
+# CORNER in place of the corner), and the injection error from its table
+MODEL_RESULTS ?= build/signoff/model-CORNER/spec/model/CORNER
 plots:
-	gnuplot -e "typ='build/signoff/model-typ/spec/model/typ/envelope.csv'; \
-		slow='build/signoff/model-slow/spec/model/slow/envelope.csv'; \
-		fast='build/signoff/model-fast/spec/model/fast/envelope.csv'; \
-		steady=$$(sed -n 's/^model_im_steady_ua = //p' build/signoff/model-typ/spec/model/typ/command.log); \
+	gnuplot -e "typ='$(subst CORNER,typ,$(MODEL_RESULTS))/envelope.csv'; \
+		slow='$(subst CORNER,slow,$(MODEL_RESULTS))/envelope.csv'; \
+		fast='$(subst CORNER,fast,$(MODEL_RESULTS))/envelope.csv'; \
+		steady=$$(sed -n 's/^model_im_steady_ua = //p' $(subst CORNER,typ,$(MODEL_RESULTS))/command.log); \
 		picture='doc/startup_envelope.png'" scripts/startup_envelope.gp
 	gnuplot -e "table='doc/injection_error.tsv'; picture='doc/injection_error.png'" scripts/injection_error.gp
 

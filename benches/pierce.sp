@@ -194,7 +194,9 @@ let tau_bias_us = -1e6*atan(imag(hb)/real(hb))/wlast
 echo "tau_filter_us = $&tau_filter_us"
 echo "tau_bias_us = $&tau_bias_us"
 
-tran 200p 1.8u 0 200p
+* 150 ps step: at 200 ps the fast corner stopped on a time step too small at 1.709 us in a
+* run copy. 10 kOhm on det instead let det rise and trip the start detector in its copies
+tran 150p 1.8u 0 150p
 
 * Envelope growth over one-cycle windows at 1.2 and 1.7 us, R_neg = Rm + 2 Lm ln(growth)/time.
 * The kick near the target switches the core off for about 1.5 us, and the loop is still
@@ -353,6 +355,6 @@ end
 echo "im_release_ua = $&im_release_ua"
 echo "rneg_release = $&rneg_release"
 echo "start_held = $&start_held"
-rusage time
+rusage totiter tranpoints traniter trantime time
 .endc
 .end

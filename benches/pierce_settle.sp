@@ -51,7 +51,7 @@ vk m3 xi pwl(0 0 10n 0 11n {start*imss*zmot})
 .control
 set num_threads=1
 tran 200p $&tstop 0 200p
-rusage time
+rusage totiter tranpoints traniter trantime time
 
 * Envelope from the current and its derivative, sampled every 1 us on a uniform grid.
 * The quadrature form reads the peak at any instant, so one sample needs no window

@@ -105,6 +105,6 @@ let idd_ma = op1.idd_ma
 let rsil_noise_ratio = noise3.onoise_spectrum[0]^2/(noise5.onoise_spectrum[0]^2/10k*op1.rf_ohm)
 print jitter_ps ringing_pull_ppm vm_v
 print iring_ua in_rms_na zt_kohm rload_ohm act_v idd_ma rsil_noise_ratio
-rusage cputime
+rusage totiter tranpoints traniter trantime cputime
 .endc
 .end

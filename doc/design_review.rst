@@ -7,10 +7,9 @@ A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
 The whole-circuit runs of the reworked design gave H1.
 A third reading, of the reworked line, the blocks around it, the measurements
 and the plan revised again, gave L1 to L5, B1 to B5, V1 to V3, P1 to P5 and
-M1. The table holds those that this design acts on so far (B2, B4, B5, V1 and
-P5). L1 to L5, B1, B3, V2, V3, P1 to P4 and M1 concern the delay line, the
-Pierce core's amplitude loop and the post scripts' edge picking, and have no
-fix in this design yet.
+M1. The table holds those that this design acts on so far (B2 to B5, V1 to V3
+and P5). L1 to L5, B1, P1 to P4 and M1 concern the delay line and have no fix
+in this design yet.
 Each row names the run or test that covers the case in this project, or says
 plainly that none does yet.
 
@@ -68,7 +67,11 @@ plainly that none does yet.
      - A current-limited Pierce core settles with 2 Lm / Rm whatever its gain.
      - critical
      - Start bias three times the run bias, cut by a peak detector on XI.
-     - the model, which is not built yet, so none yet.
+     - ``model`` at every corner (row startup_cycles): the model's start-up
+       with the injection error forced to the transistor line's error plus
+       and minus three sigma of the latched period, and R_neg at run and at
+       start bias from the pierce bench at 0.3 to 1.5 of steady state
+       (doc/model.md).
    * - R6
      - Gain stage not held, so the START step saturates it and a decaying
        baseline shifts the latched period.
@@ -150,7 +153,11 @@ plainly that none does yet.
      - A start-bias cut at 90% leaves 5 mV for detector error.
      - major
      - The cut is aimed at 1.0 of the steady-state amplitude.
-     - ``pierce``; the threshold with mismatch is not measured yet.
+     - ``pierce`` prints the trip point (trip_frac): 0.81, 0.74 and 0.84 of
+       the short runs' steady amplitude at typ, slow and fast (runs
+       pa-pierce-*), about 0.67 of the settled amplitude at typ, so the cut is
+       earlier than aimed and the model carries it. The threshold with
+       mismatch is not measured yet.
    * - S5
      - The jitter and phase-margin rows are not tied to the extracted core.
      - major
@@ -322,6 +329,17 @@ plainly that none does yet.
      - ``tia_noise`` and ``tia_loop`` on the extracted core at ss and ff with
        1.08 V and 85 C (rows tia_jitter_hot_low and tia_phase_margin_hot_low):
        85.7 and 86.7 ps, 84.1 and 83.8 deg (run x-crossings-tia).
+   * - B3
+     - Nothing showed the Pierce amplitude loop settling, and the pierce bench
+       gave 176 uA where the specification asks for 200 uA at typical.
+     - major
+     - Detector coupling raised from 2 to 2.5 pF, so the loop settles at about
+       205 uA at typ; pierce_settle runs the core with the crystal until its
+       envelope settles (``make pierce-settle``).
+     - pierce_settle at typ from 1.2 of the target: 204.7 uA with a time
+       constant of 98 us (run pa-settle-typ-1p2, doc/pierce.md). The run from
+       0.5 ran at run bias and had not settled after 250 us. The CI bench's
+       short runs still read 169 uA, so the row pierce_amplitude stays open.
    * - V1
      - line_post printed the injection error whatever code_error said, so a
        sample that never decoded could pass injection_error_mismatch.

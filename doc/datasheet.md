@@ -47,3 +47,35 @@ START to injection enable is about 12 to 13 cycles, and the injection ends about
 ## Power-down
 
 While PD is high every block is off, the sequencer is held in reset, and XI and XO are clamped to VSS and VDD through about 2 kOhm each, so a crystal left ringing by an earlier run decays with about 30 us. The reference current must be off as well, because a current source cannot be stopped by a switch in the macro's branch. PD must stay high for at least 0.5 ms between runs, so that a leftover ringing cannot cancel the next START step.
+
+## Electrical characteristics
+
+Figures are from the clean-clone sign-off run of commit 29c5afc (2026-12-22, `signoff run`, runs under build/signoff/period-latch/spec), unless a row names another run. typ is tt at 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 85 C. The TIA core is its extraction; every other block is a schematic with estimated wire loads.
+
+@CHARACTERISTICS@
+
+## Start-up energy
+
+The model integrates each block's supply current over its phase, and the driver's current from VDRV, from START until the amplitude is within 10% of its steady state (model bench, noiseless, same run).
+
+@ENERGY@
+
+The TIA takes most of the energy, because it draws its full current from START until READY, through the latch, the ring and the 100 injection cycles. That was chosen so that the load on VDD would not change between the latch and the ring. Since the TIA moved to its own supply pair (VDDA, VSSA), its current no longer passes through the line's rails, so turning it off at the ring closure would save about three quarters of its share. That change has not been simulated. A complementary Pierce core would reach the same gm on about half the current, but the Pierce core's share is small here, because the injection leaves the crystal close to its steady state at typical.
+
+## Plots
+
+Start-up envelope from the model at the three corners (noiseless, `make plots` from the model runs):
+
+![start-up envelope](startup_envelope.png)
+
+Injection error on transistors over the corners, with the mismatch samples of the line mismatch record (older netlists, decoded samples only) (`make plots`, table doc/injection_error.tsv):
+
+![injection error](injection_error.png)
+
+Start-up against injection error and the crystal's motional parameters, from the model with the parameters of run model-typ (`make xtal-sweep`, crystal sweep record):
+
+![crystal sweep](xtal_sweep.png)
+
+TIA core layout (`make layout-png`):
+
+![tia_core layout](tia_core.png)

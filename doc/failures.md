@@ -109,3 +109,15 @@ XO has to stay within a few ohms of a rail for the ringing, and XI has to sit at
 **The TIA in RUN loaded the Pierce core.** With the TIA attached to XI in the pierce bench, as it is in the macro, rneg_ratio came out at 3.30 / 3.66 / 2.66 at typical / slow / fast (runs b4-pierce-typ, -slow and -fast), below 3 at fast. An .ac run of that bench at fast (build/b4pierce) gave 3.78 without the TIA, 3.28 with the TIA and its RUN switch held open, and 2.66 with it closed: the idle core on XI costs 0.50 of it and the RUN path 0.62, because XI reached the self-biased gain stage through the full 2 pF coupling capacitor. In RUN, XI now reaches the coupling capacitor through 0.2 pF, and the switch's far side is grounded outside RUN. rneg_ratio is 3.59 / 3.86 / 3.29 (runs b4-pierce2-typ, -slow and -fast), tia_step still meets its rows (runs b4-tstep2-*), and the jitter at 1.08 V and 85 C is 85.5 ps at slow and 86.7 ps at fast (runs b4-noise-slow and -fast).
 
 **Stage 3's rising code saturated at fast in the whole circuit.** The calibration run at fast raised code_error at the ring closure and never injected (run b4-cal-fast, 2026-12-22). Its samplers had reached all 28 stage-3 taps on the rising pair, against code 20 on the falling pair, so the rising code sat at the top, which the sequencer rejects. Cuts of the same deck with and without the RUN coupling of the Pierce note above read the same rising code (b4diag codes-fast and codesnoxcr-fast), so the cause lay elsewhere in the tree of commit dbec034. It was the bench's reference. Stopping the reference in power-down had also removed its 10 MOhm shunt to the reference rail, which lowered IREF by 0.65% at fast. Cuts to 1.35 us at fast decoded with the old TIA and the old reference (e-old), raised code_error with the old TIA and the new reference (e-core), and decoded again on the new tree once the 10 MOhm was back (e-shunt). With the analog supply pair the same held: code_error without the 10 MOhm (pair-fast), decoded with it (pshunt-fast). The benches now model the reference as a source with 10 MOhm of output resistance that stops while PD is high, as it was modelled before. The fast corner's decode therefore rests on a residue that 0.65% of IREF moves past the top of stage 3, whose span at fast is 2.64 stage-2 elements against the two elements of the residue window plus the rise-fall split. That margin belongs to the line, not to the TIA.
+
+## Pierce core and model
+
+**The amplitude loop regulated above 200 uA.** With 2 pF coupling XI onto the detector gates, R_neg at 200 uA was still 117 ohm after 20 us at typical (hand run pa-exp2), so the loop settled well above the target. The coupling is now 2.5 pF, and the long settling run from 1.2 of the target settles at about 205 uA (pa-settle-typ-1p2).
+
+**The pierce bench's short runs read low near the target.** Each copy starts with the crystal kicked to a share of 200 uA, and near the target the kick makes the detector switch the core off for about 1.5 us. The windows then fall in the recovery, and im_ss_ua reads 169 uA at typical against about 205 uA settled. Shunts across the pins and the filter, opened after 0.5 or 2 us, did not bring the copies to the settled state (pa-new1 to pa-new3, pa-chk), and copies long enough to read it would cost about three times the bench. The settled amplitude comes from pierce_settle, and the row stays open.
+
+**An ideal source on the start detector's latch stopped the slow operating point.** The start copies hold det below its trip point. Straight on det, the operating point failed at slow and the run used up signoff's 30 minutes. The source now sits behind 1 kOhm. With that bench the fast corner stopped on "Timestep too small" at 1.709 us in a run copy (pa-pierce-fast, and again in the clean-clone CI run of commit 29c5afc, which also failed the model bench at fast). 10 kOhm in place of 1 kOhm ran through at fast, but the detector's current then lifted det far enough to trip the start detector in its copies, and trip_frac fell from 0.81 to 0.28 at typical and to -0.08 at fast (runs pierce-10k-typ and -fast, 2026-12-22). The bench now keeps 1 kOhm and takes a maximum step of 150 ps.
+
+**A nodeset lost to the start detector's latch.** A run of pierce_settle from 0.5 of the target with a nodeset holding det low still started at run bias, because the latch kept det high through the operating point (pa-settle-typ-0p5s). The deck now sets det low with .ic.
+
+**The line bench's supply current could not be measured.** A meas of i(Vdd) in the line bench failed because the deck saves only named vectors, which voided three runs of the line at the start of the model work. i(Vdd) is now saved.

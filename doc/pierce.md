@@ -55,7 +55,7 @@ When the drivers let go, XI and XO are left at 0 and VDRV, and XI would need abo
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, run with `signoff sim`, one bench at one corner. Every bench with the crystal uses method=trap and a maximum step of 200 ps. At 250 ps trapezoidal integration pulls the resonance 20.6 ppm low, which is just outside the 20 ppm the bare-crystal check allows. The xtal and driver rows are from 2026-12-20, before the coupling capacitor grew from 2 to 2.5 pF. That change leaves the idle core as it was, because the coupling switch is open while EN is low.
+All figures are from the schematic with estimated wire loads, run with `signoff sim`, one bench at one corner. Every bench with the crystal uses method=trap and a maximum step of 200 ps, except the pierce bench at 150 ps. At 250 ps trapezoidal integration pulls the resonance 20.6 ppm low, which is just outside the 20 ppm the bare-crystal check allows. The xtal and driver rows are from 2026-12-20, before the coupling capacitor grew from 2 to 2.5 pF. That change leaves the idle core as it was, because the coupling switch is open while EN is low.
 
 | Figure | Bench | typ | slow | fast |
 |---|---|---|---|---|
@@ -69,11 +69,31 @@ All figures are from the schematic with estimated wire loads, run with `signoff 
 
 ### Pierce bench
 
-The pierce bench was run on 2026-12-22 on commit 4bf79ad with uncommitted changes to spice/pierce_core.sp and benches/pierce.sp, in runs pa-pierce-typ, pa-pierce-slow and pa-pierce-fast under build/signoff.
+The pierce bench was run on 2026-12-22 on commit 29c5afc with the bench's maximum step at 150 ps, in runs pierce-150p-typ, -slow and -fast under build/signoff, three runs side by side. At 200 ps the fast corner had stopped on a time step too small at 1.71 us (pa-pierce-fast, and the clean-clone CI run of 29c5afc). Against the 200 ps runs of the same bench at typical and slow (pa-pierce-typ and -slow, figures rounded as in the table) R_neg moved by under 1 ohm at typical and by up to 2 ohm at slow (rneg_0p6 255 to 257, rneg_1p0 -3 to -1), and im_ss_ua by under 1 uA.
 
-@PIERCE_TABLE@
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| rneg_ratio (run bias, small-signal) | 3.59 | 3.86 | 3.29 |
+| rneg_0p3 (ohm, at 60 uA) | 340 | 360 | 333 |
+| rneg_0p6 (ohm, at 121 uA) | 269 | 257 | 281 |
+| rneg_1p0 (ohm, at 200 uA) | -6 | -1 | 118 |
+| rneg_1p5 (ohm, at 299 uA) | -16 | -5 | -22 |
+| im_ss_ua (short runs) | 169 | 169 | 213 |
+| rneg_start_0p3 (ohm) | 612 | 629 | 594 |
+| rneg_start_0p6 (ohm) | 548 | 539 | 556 |
+| rneg_start_1p0 (ohm) | -28 | -23 | 308 |
+| rneg_start_1p5 (ohm) | -22 | -19 | -32 |
+| trip_frac | 0.81 | 0.74 | 0.84 |
+| tau_filter_us | 0.75 | 1.09 | 0.51 |
+| tau_bias_us | 1.30 | 1.66 | 1.27 |
+| i_run_ua | 47 | 42 | 52 |
+| i_start_ua | 110 | 99 | 132 |
+| im_release_ua | 98 | 98 | 99 |
+| rneg_release (ohm, start bias) | 691 | 685 | 642 |
+| start_held | 1 | 1 | 1 |
+| analysis time (s) | 838 | 894 | 732 |
 
-Each copy of the core starts from its operating point with the crystal set to a share of 200 uA, and R_neg comes from the envelope growth between one-cycle windows at 1.2 and 1.7 us. The run copies start with the start detector tripped. In the start copies a source holds det at 0.4 VDD through 1 kOhm, so the start group stays on at every swing, and the source's mean current is the start detector's excess over its sink. trip_frac is the motional current where that excess crosses zero (a quadratic through three start copies), divided by im_ss_ua. i_run_ua and i_start_ua are the mean VDD currents of the core alone over five cycles from 1.2 us, interpolated to im_ss_ua. tau_filter_us and tau_bias_us are group delays from .ac runs at the operating point: from a current into ctl to the core gates (ctlf), and from a current into XO to XI. The driven copy lets go at 0.3 us. rneg_release comes from its growth between 0.2 and 1.4 us after HOLD falls, and start_held asks that trip stays low until 1.5 us after HOLD falls, about 0.65 us after the detectors start to look.
+Each copy of the core starts from its operating point with the crystal set to a share of 200 uA, and R_neg comes from the envelope growth between one-cycle windows at 1.2 and 1.7 us. The run copies start with the start detector tripped. In the start copies a source holds det at 0.4 VDD through 1 kOhm (10 kOhm let det rise and trip the detector, see the failure notes), so the start group stays on at every swing, and the source's mean current is the start detector's excess over its sink. trip_frac is the motional current where that excess crosses zero (a quadratic through three start copies), divided by im_ss_ua. i_run_ua and i_start_ua are the mean VDD currents of the core alone over five cycles from 1.2 us, interpolated to im_ss_ua. tau_filter_us and tau_bias_us are group delays from .ac runs at the operating point: from a current into ctl to the core gates (ctlf), and from a current into XO to XI. The driven copy lets go at 0.3 us. rneg_release comes from its growth between 0.2 and 1.4 us after HOLD falls, and start_held asks that trip stays low until 1.5 us after HOLD falls, about 0.65 us after the detectors start to look.
 
 Far from the target the short runs read the loop as it settles, but near the target they do not. The kick to 200 uA switches the core off for about 1.5 us (see the amplitude loop), and rneg_1p0 is read while the core recovers. At 120 uA the bench reads 269 ohm at typical, and the settling run from below passes 120 uA with 272 ohm. At 200 uA it reads -6 ohm, where the settled loop has R_neg close to Rm. im_ss_ua from the short runs is therefore 169 uA at typical against about 205 uA settled (18% low), and trip_frac, i_run_ua and i_start_ua, which are scaled to or taken at im_ss_ua, carry the same error. The start detector's trip point itself, 0.81 times im_ss_ua, is a motional current of about 137 uA at typical, or 0.67 of the settled amplitude.
 
@@ -106,6 +126,6 @@ The start detector trips at about two thirds of the settled amplitude at typical
 
 tau_bias_us is a small-signal figure without swing. At full swing the XO mean settles with about 10 us (pa-exp2), so a model that uses 1.3 us for the bias path is optimistic. Both are far shorter than the envelope's 100 us.
 
-The pierce bench now takes about 16 min of CPU at typical and slow, against about 10 min before the start copies were added (both on a shared machine). Its slow run needs about half of signoff's 30 minutes.
+The pierce bench at 150 ps takes 12 to 15 min of analysis time with three runs side by side, against about 10 min at 200 ps before the start copies were added. Its slow run needs about half of signoff's 30 minutes.
 
 In power-down at the fast corner, the driver and the idle core draw 0.31 uA from VDD, of which 0.09 uA returns into VDRV through the XO pull-up. The net draw from the two supplies is 0.22 uA. The 0.22 uA that flows to VSS is spread over the two XO pull-downs, the core footer stack, the bias and restore switches and the control inverters, and has not been broken down further.
