@@ -154,8 +154,8 @@ plainly that none does yet.
      - major
      - The cut is aimed at 1.0 of the steady-state amplitude.
      - ``pierce`` prints the trip point (trip_frac): 0.81, 0.74 and 0.84 of
-       the short runs' steady amplitude at typ, slow and fast (runs
-       pa-pierce-*), about 0.67 of the settled amplitude at typ, so the cut is
+       the short runs' steady amplitude at typ, slow and fast (clean-clone CI
+       run of 3460f76), about 0.67 of the settled amplitude at typ, so the cut is
        earlier than aimed and the model carries it. The threshold with
        mismatch is not measured yet.
    * - S5
@@ -328,7 +328,7 @@ plainly that none does yet.
        driver and an idle Pierce core.
      - ``tia_noise`` and ``tia_loop`` on the extracted core at ss and ff with
        1.08 V and 85 C (rows tia_jitter_hot_low and tia_phase_margin_hot_low):
-       85.7 and 86.7 ps, 84.1 and 83.8 deg (run x-crossings-tia).
+       85.5 and 86.7 ps, 83.1 and 82.9 deg (clean-clone CI run of 3460f76).
    * - B3
      - Nothing showed the Pierce amplitude loop settling, and the pierce bench
        gave 176 uA where the specification asks for 200 uA at typical.
@@ -376,7 +376,8 @@ plainly that none does yet.
      - The reference is off in power-down, as the README states; the
        benches' reference stops while PD is high; pd prints V(IREF) and each
        pin's current.
-     - ``pd`` at fast: ``iref_ua`` 0, ``iref_pin_v`` 0.3 mV (run b2-pd-fast).
+     - ``pd`` at fast: ``iref_ua`` 0.12, the stopped reference's 10 MOhm
+       against V(IREF) of 0.10 V (clean-clone CI run of 3460f76).
 
 The analog supply pair that B4's fix brought was read by one reviewer with only
 the specification, the plan, the netlists and the change, by reading and

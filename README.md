@@ -21,44 +21,58 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
 
 ## Results
 
-The TIA core is drawn, and every bench that holds it simulates its extraction (capacitance only); every other block is a schematic with estimated wire loads. The figures come from `signoff sim` runs of 2026-12-21 and 2026-12-22, as the Run column says; the whole-circuit runs named pshunt-* ran on the netlists of this commit. The line's own figures (runs tg-*) predate the TIA core's extraction, the analog supply pair and the reference model of this commit. The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`.
+The TIA core is drawn, and every bench that holds it simulates its extraction (capacitance only); every other block is a schematic with estimated wire loads. Unless the Run column says otherwise, the figures come from the clean-clone CI run of commit 3460f76 (2026-12-22), whose runs are those of `signoff run` under build/signoff/period-latch/spec and build/signoff/tia-core/spec; the delay line alone ran inside its model bench (model/CORNER/line). The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives the macro's pins, conditions, characteristics over corners, start-up sequence, energy and plots.
 
 | Figure | Limit | typ | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +348 | -7,219 (unmet) | -411 | line, runs tg-typ, -slow, -fast |
-| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 24 | 7 / 7 / 9 | 11 / 10 / 22 | line, runs tg-* |
-| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 26 / 22 | 11 / 7 | 23 / 20 | line, runs tg-* |
-| Delay line alone: rising against falling loop delay (ppm) | | -3,802 | -27,531 | +763 | line, runs tg-* |
-| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +62 | +51 | +69 | line, runs tg-* |
-| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 5 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (superseded: commit fa0bf54, before the bias-line gates, not recounted) |
-| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, runs pshunt-typ, -slow, -fast |
-| Injection error over the first injection cycles (ppm) | within 2000 | -976 | -6,869 (unmet) | -1,600 | calibration, runs pshunt-* |
-| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration, runs pshunt-* |
-| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | +30 | +714 (unmet) | +175 (unmet) | calibration, runs pshunt-* |
-| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | +9.9 / -7.3 | +6.4 / +1.8 | +0.1 / -3.1 | calibration, runs pshunt-* |
-| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +63.3 | +52.6 | +69.8 | calibration, runs pshunt-* |
-| Motional ringing after the START step (uA) | at least 0.9 | 1.22 | 1.08 | 1.36 | calibration, runs pshunt-* |
-| Ringing frequency against series resonance (ppm) | within 200 | +69 | +79 | +88 | calibration, runs pshunt-* |
-| Stage-1 element, rising / falling (ns) | | 7.71 / 7.80 | 9.28 / 9.35 | 6.71 / 6.80 | chain, lead-chain-* |
-| Stage-2 element, rising / falling (ps) | | 917 / 938 | 1336 / 1347 | 698 / 783 | chain, lead-chain-* |
-| Fine element, rising / falling (ps) | mean at most 110 | 103.2 / 95.2 | 148.7 / 154.5 (unmet) | 71.0 / 68.5 | chain, lead-chain-* |
-| Stage 1 span (ns) | at least 115 | 155.1 | 186.3 | 135.0 | chain, lead-chain-* |
-| Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.87 / 2.99 | 3.46 / 3.16 | 2.63 / 2.64 | chain, lead-chain-* |
-| TIA rms edge jitter, estimated from .noise, extracted core (ps) | at most 90 | 69.2 | 77.3 | 71.4 | tia_noise, run x-noise-corners |
-| The same at 1.08 V and 85 C, ss / ff (ps) | at most 90 | | 85.7 | 86.7 | tia_noise, run x-crossings-tia |
-| TIA loop phase margin, extracted core (deg) | at least 55 | 84.0 | 84.7 | 84.9 | tia_loop, run x-loop-corners |
-| The same at 1.08 V and 85 C, ss / ff (deg) | at least 55 | | 84.1 | 83.8 | tia_loop, run x-loop-corners |
-| TIA with the driver and an idle Pierce core: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.4 / 0.8 | 5.0 / 2.2 | -1.5 / -2.4 | tia_step, runs b4-tstep3-* |
-| TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.1 | tia_step, runs b4-tstep3-* |
-| Power-down current, VDD, VDDA, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.51 | pd, run fin-pd |
-| Current into IREF in power-down through the stopped reference's 10 MOhm (uA) / V(IREF) (V) | | | | 0.12 / 0.10 | pd, run fin-pd |
-| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.28 | pd_release, run fin-rel |
-| Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release, run fin-rel |
-| Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal, doc/tia.md |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +538 | -8,771 (unmet) | -523 | line, in the model bench, CI run of 3460f76 |
+| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 24 | 7 / 7 / 10 | 11 / 10 / 22 | line, the same runs |
+| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 26 / 22 | 12 / 7 | 23 / 20 | line, the same runs |
+| Delay line alone: rising against falling loop delay (ppm) | | -4,295 | -28,501 | +658 | line, the same runs |
+| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +61 | +51 | +64 | line, the same runs |
+| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 5 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (superseded: commit fa0bf54, before the bias-line gates) |
+| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of 3460f76 |
+| Injection error over the first injection cycles (ppm) | within 2000 | -465 | -8,159 (unmet) | -1,048 | calibration |
+| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration |
+| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | -28 | +844 (unmet) | +119 (unmet) | calibration |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | +7.8 / -7.4 | +7.4 / +2.3 | -0.5 / -3.3 | calibration |
+| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +62.8 | +52.4 | +68.2 | calibration |
+| Motional ringing after the START step (uA) | at least 0.9 | 1.22 | 1.08 | 1.36 | calibration |
+| Ringing frequency against series resonance (ppm) | within 200 | +69 | +79 | +88 | calibration |
+| Stage-1 element, rising / falling (ns) | | 7.88 / 8.14 | 9.52 / 9.73 | 6.86 / 7.07 | chain |
+| Stage-2 element, rising / falling (ps) | | 924 / 967 | 1337 / 1349 | 742 / 791 | chain |
+| Fine element, rising / falling (ps) | mean at most 110 | 102.9 / 95.5 | 148.7 / 154.4 (unmet) | 70.6 / 68.1 | chain |
+| Stage 1 span (ns) | at least 115 | 160.2 | 192.5 | 139.4 | chain |
+| Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.83 / 2.94 | 3.35 / 3.16 | 2.64 / 2.53 | chain |
+| Half element against a fine element | 0.35 to 0.65 | 0.49 | 0.46 | 0.48 | half_step |
+| TIA rms edge jitter, estimated from .noise, extracted core (ps) | at most 90 | 69.2 | 77.1 | 71.4 | tia_noise |
+| The same at 1.08 V and 85 C, ss / ff (ps) | at most 90 | | 85.5 | 86.7 | tia_noise |
+| TIA loop phase margin, extracted core (deg) | at least 55 | 83.0 | 83.9 | 84.3 | tia_loop |
+| The same at 1.08 V and 85 C, ss / ff (deg) | at least 55 | | 83.1 | 82.9 | tia_loop |
+| TIA with the driver and an idle Pierce core: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.4 / 0.8 | 5.0 / 2.2 | -1.5 / -2.4 | tia_step |
+| TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.1 | tia_step |
+| Motional current after 100 driven cycles, driver alone (uA) | at least 155 | 181 | 170 | 188 | driver |
+| Pierce small-signal R_neg over Rm | at least 3 | 3.59 | 3.86 | 3.29 | pierce |
+| Pierce steady motional current from the bench's short runs (uA) | 180 to 220 at typ | 169 (unmet) | 169 | 213 | pierce; the settling run gives about 205 uA at typ (doc/pierce.md) |
+| START to within 10% of steady state, model, error widened by 3 sigma of period jitter (cycles) | at most 3000 | 407 | 2,398 | 1,051 | model |
+| The same, noiseless (cycles) | at most 1000 at typ (stretch) | 98 | 106 | 290 | model |
+| Start-up energy, noiseless model (nJ) | at most 100 at typ | 34.4 | 17.5 | 79.2 | model |
+| Model injection error against the transistor line (ppm) | within 500 | 612 (unmet) | 8,843 (unmet) | 504 (unmet) | model |
+| Power-down current, VDD, VDDA, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.52 | pd |
+| Current into IREF in power-down through the stopped reference's 10 MOhm (uA) / V(IREF) (V) | | | | 0.12 / 0.10 | pd |
+| Power-down current of the always-on blocks (uA) | at most 1.2 | 0.12 | 0.08 | 0.88 | pd_blocks |
+| XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.28 | pd_release |
+| Motional ringing after that START (uA) | at least 0.9 | | | 1.18 | pd_release |
+| Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal |
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
+| Sequencer setup / hold slack at the kit's slow and fast Liberty corners (ns) | at least 0 | 65.5 / 0.127 | | | flow |
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two and a half hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 10 ps at every corner. At slow the ring runs 714 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's own figures are from runs before these changes. Its thirty mismatch samples (line mismatch record, before the bias-line gates, superseded) decoded in 17 cases and met 2,000 ppm in 6; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The calibration figures differ from the earlier runs pshunt-typ, -slow and -fast (-976, -6,869 and -1,600 ppm, 2026-12-22), although the calibrated circuit changed since then only in the Pierce core's detector coupling capacitor, which sits behind a switch that is open until ten cycles before the end of injection, and the post script's edge picking moved into scripts/measure.tcl. At slow the shift is about one fine element (1,516 ppm). The cause has not been traced; the plan puts the bench's numerical error at about 300 ppm at typical.
+
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 8 ps at every corner. At slow the ring runs 844 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's thirty mismatch samples (line mismatch record, before the bias-line gates, superseded) decoded in 17 cases and met 2,000 ppm in 6; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours.
+
+The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical. Its agreement with the transistor line misses 500 ppm at every corner, because the model puts the latched period in the middle of the fine element that the transistor codes name, so the figure is the transistor line's error beyond an ideal line with the same element delays. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -108,23 +122,24 @@ The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic f
 
 ## CPU time of the benches
 
-One thread, schematic, on this machine with other runs beside it (2026-12-21).
+One thread a run, from the clean-clone CI run of commit 3460f76 (2026-12-22), where signoff ran up to eight runs side by side; times are ngspice's transient analysis time. Instance-iterations are MOS instances times iterations; the plan's budgets at the slowest corner are 450 million for top, 50 million for a line sample and 10 million for any other bench (design plan, Simulation cost).
 
-| Bench | Simulated | MOS instances | CPU time |
-|---|---|---|---|
-| line | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 14.4 min at typ (84,564 iterations, 22,337 time points), 12.9 min at slow (73,305, 19,371) and 15.4 min at fast (90,753, 24,068), runs oline-* (before the bias-line gates); 10 min a sample in the plan |
-| calibration | 2.8 us, whole circuit with d_cosim | 1,971 with the extracted TIA core | 33.3 min at typ (147,572 iterations, 38,322 time points), 28.4 min at slow (122,295, 31,972) and 35.3 min at fast (155,910, 40,675), runs pshunt-* with up to nine runs side by side |
-| top | 12.2 us, whole circuit with d_cosim | 1,971 | not run; about two and a half hours by the rate of the calibration runs pshunt-*, against 75 minutes in the plan |
-| pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 5.2 min at fast (749 iterations) |
-| pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 232 | 5.1 min at fast (64,881 iterations) |
-| chain | 1.06 us, four elements of each stage | 108 | 1.4 min at slow (23,706 iterations) |
-| tia_step | 1.6 us, TIA with the driver, an idle Pierce core and the mirror | 89 in the TIA's schematic, 211 with its extracted core | about 2 min |
-| tia_loop, tia_noise, xtal, mirror, power_up, pd_blocks, half_step | | | under 40 s each |
-| driver | 10 us | | about 5 min |
-| pierce | .ac and short transients | | 5.5 to 8 min |
-| logic | Icarus, both sequencer benches | | about 15 s |
-| flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | about 9 min |
+| Bench | Simulated | MOS instances | Iterations / time points at typ, slow, fast | Instance-iterations (millions) | CPU time |
+|---|---|---|---|---|---|
+| line (in the model bench) | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 84,961 / 22,381; 74,318 / 19,514; 91,426 / 24,204 | 143, 125, 153 (unmet) | 11.9, 10.4 and 12.8 min |
+| calibration | 2.8 us, whole circuit with d_cosim | 1,971 with the extracted TIA core | 147,519 / 38,298; 122,040 / 31,900; 155,390 / 40,567 | 291, 241, 306 | 24.4, 20.7 and 26.1 min |
+| top | 12.2 us, whole circuit with d_cosim | 1,971 | not run | above 1,100 by the plan | about two hours by the calibration bench's rate, against 90 min in the plan |
+| pierce | .ac, then 1.8 us of nine copies of the core, each with its mirror and TIA, at a 150 ps step | 2,905 | 47,202 / 13,221; 44,922 / 13,064; 42,652 / 13,299 | 137, 130, 124 (unmet) | 12.4, 14.2 and 11.6 min |
+| model | the block benches above at one corner (tia_noise, chain, tia_step, driver, pierce, line), then the Icarus model | | | the sum of its benches (unmet) | 30.0, 29.7 and 29.0 min of wall time a corner |
+| driver | 10 us, two drivers and two idle Pierce cores | 160 | 135,061; 139,395; 129,286 | 22, 22, 21 (unmet) | 1.6 min |
+| tia_step | 1.6 us, TIA with the driver, an idle Pierce core and the mirror | 353 with the extracted TIA core (211 of them the TIA's) | 69,419; 69,330; 67,400 | 25, 24, 24 (unmet) | 1.7 min |
+| pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 834 at fast | 9 | 1.4 min at fast |
+| pd_release | 30.45 us, TIA, mirror, driver, power switches and sequencer | 354 with the extracted TIA core | 64,916 at fast | 23 (unmet) | 1.8 min at fast |
+| chain | 1.06 us, four elements of each stage | 108 | 23,588; 23,771; 23,386 | 2.6 | 24 s |
+| tia_loop, tia_noise, xtal, mirror, power_up, pd_blocks, half_step | | | | | under 40 s each |
+| logic | Icarus, both sequencer benches | | | | about 15 s |
+| flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | | | about 9 min |
 
-A clean-clone `.ci/run` with an empty HOME took 40.6 min of wall time (2,434 s) on this 8-core machine for commit 06c8317 (2026-12-22), with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 37 of 49 items, faults 2 of 2) and SIGNOFF PASS for the drawn TIA core, with 34 tests passed and 0 failed. Its longest benches are the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 8939e62, before the extracted core and the supply pair, took 29.8 min. With the thirty line samples in it as well, a clean-clone run of commit fa0bf54 was stopped after 74 min, before its calibration runs (failure notes, Simulation cost).
+That clean-clone `.ci/run` with an empty HOME took 39.2 min of wall time (2,351 s) on this 8-core machine, with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 39 of 50 items, faults 3 of 3) and SIGNOFF PASS for the drawn TIA core, with 78 tests passed and 0 failed. Its longest items are the three model benches, each of which runs the pierce bench and the line again, and the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 06c8317, before the model, took 40.6 min, with the three calibration runs the longest.
 
 The macro has 1,849 MOS instances with its bench fixtures (delay_line 1,566, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), 1,971 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.

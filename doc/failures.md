@@ -114,7 +114,7 @@ XO has to stay within a few ohms of a rail for the ringing, and XI has to sit at
 
 **The amplitude loop regulated above 200 uA.** With 2 pF coupling XI onto the detector gates, R_neg at 200 uA was still 117 ohm after 20 us at typical (hand run pa-exp2), so the loop settled well above the target. The coupling is now 2.5 pF, and the long settling run from 1.2 of the target settles at about 205 uA (pa-settle-typ-1p2).
 
-**The pierce bench's short runs read low near the target.** Each copy starts with the crystal kicked to a share of 200 uA, and near the target the kick makes the detector switch the core off for about 1.5 us. The windows then fall in the recovery, and im_ss_ua reads 169 uA at typical against about 205 uA settled. Shunts across the pins and the filter, opened after 0.5 or 2 us, did not bring the copies to the settled state (pa-new1 to pa-new3, pa-chk), and copies long enough to read it would cost about three times the bench. The settled amplitude comes from pierce_settle, and the row stays open.
+**The pierce bench's short runs read low near the target.** Each copy starts with the crystal kicked to a share of 200 uA, and near the target the kick makes the detector switch the core off for about 1.5 us. The windows then fall in the recovery, and im_ss_ua reads 169 uA at typical against about 205 uA settled. Shunts across the pins and the filter, opened after 0.5 or 2 us, did not bring the copies to the settled state (pa-new1 to pa-new3, pa-chk), and copies long enough to read it would cost about three times the bench. Kicks at 0.8 and 0.9 of the target read 174 and 94 ohm against 198 and 155 ohm settled, and 179 uA in all (probe-0p8-0p9-typ, 2026-12-22). The settled amplitude comes from pierce_settle, and the row stays open.
 
 **An ideal source on the start detector's latch stopped the slow operating point.** The start copies hold det below its trip point. Straight on det, the operating point failed at slow and the run used up signoff's 30 minutes. The source now sits behind 1 kOhm. With that bench the fast corner stopped on "Timestep too small" at 1.709 us in a run copy (pa-pierce-fast, and again in the clean-clone CI run of commit 29c5afc, which also failed the model bench at fast). 10 kOhm in place of 1 kOhm ran through at fast, but the detector's current then lifted det far enough to trip the start detector in its copies, and trip_frac fell from 0.81 to 0.28 at typical and to -0.08 at fast (runs pierce-10k-typ and -fast, 2026-12-22). The bench now keeps 1 kOhm and takes a maximum step of 150 ps.
 

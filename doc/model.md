@@ -36,3 +36,27 @@ The latched period's sigma is that of two edges, the square root of two times th
 agreement_ppm is the model's noiseless injection error against the transistor line's at the same corner. With the codes matched, it is the transistor line's error beyond the model's, that is the quantisation residue plus every effect the model leaves out (the ring running at a different edge activity than the latch, the closure against its replica, the supply). It must stay within 500 ppm.
 
 `make model` runs the bench at typical (CORNER=slow or fast for the others), and `make xtal-sweep` runs the model over the injection error and over Lm, Cm and Rm from the parameters of the last typical run.
+
+## Results
+
+From the model benches of the clean-clone CI run of commit 3460f76 (2026-12-22), noiseless unless the row says otherwise.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Codes of stages 1 / 2 / 3 (rising, falling) | 9 / 9 / 24, 24 | 7 / 7 / 10, 9 | 11 / 10 / 23, 20 |
+| START to injection enable (cycles) | 12.72 | 12.85 | 12.66 |
+| Ringing after the step (uA) | 1.11 | 1.00 | 1.24 |
+| Motional current at the end of injection (uA) | 178 | 163 | 187 |
+| Steady state, from the pierce bench (uA) | 169 | 169 | 213 |
+| Model injection error (ppm) | -74 | +72 | -19 |
+| Transistor line's injection error (ppm) | +538 | -8,771 | -523 |
+| agreement_ppm (limit 500) | 612 | 8,843 | 504 |
+| Sigma of the latched period (ppm) | 979 | 1,091 | 1,011 |
+| startup_cycles, widened low / high | 105 / 407 | 2,398 / 1,298 | 1,051 / 907 |
+| startup_cycles (limit 3000) | 407 | 2,398 | 1,051 |
+| startup_cycles_noiseless | 98.1 | 105.8 | 290 |
+| startup_cycles_seeded (seed jitter_seed) | 98.4 | 105.8 | 304 |
+| energy_nj (limit 100 at typ) | 34.4 | 17.5 | 79.2 |
+| Wall time of the bench (s) | 1,798 | 1,783 | 1,742 |
+
+The model's stage-3 codes are those it decides with the fitted fixed delays; the transistor line decided 26 and 22 at typ, 12 and 7 at slow and 23 and 20 at fast, and the model's mean stage-3 code matches the line's. At slow the line's error is dominated by the ring running longer than the loop stage 3 latched, which the model leaves out, so agreement_ppm there is essentially the line's own error. Start-up at slow is the longest, because the widened error, -12,046 ppm at its low end, leaves the crystal far below its steady state at the end of injection, and the Pierce core needs most of the 2,398 cycles to climb; that is still within 3,000 cycles. Almost all of the bench's time goes to the pierce bench (852 s at typ) and the transistor line (717 s).

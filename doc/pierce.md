@@ -97,7 +97,7 @@ Each copy of the core starts from its operating point with the crystal set to a 
 
 Far from the target the short runs read the loop as it settles, but near the target they do not. The kick to 200 uA switches the core off for about 1.5 us (see the amplitude loop), and rneg_1p0 is read while the core recovers. At 120 uA the bench reads 269 ohm at typical, and the settling run from below passes 120 uA with 272 ohm. At 200 uA it reads -6 ohm, where the settled loop has R_neg close to Rm. im_ss_ua from the short runs is therefore 169 uA at typical against about 205 uA settled (18% low), and trip_frac, i_run_ua and i_start_ua, which are scaled to or taken at im_ss_ua, carry the same error. The start detector's trip point itself, 0.81 times im_ss_ua, is a motional current of about 137 uA at typical, or 0.67 of the settled amplitude.
 
-We tried to start the short runs from the settled state instead. A switch put 10 kOhm across the pins (and in some runs 1 kOhm or 43 kOhm across the filter resistor) until 0.5 or 2 us and then opened. The XO mean then followed XI's, but the core-off excursion still happened, and after 3.5 us the aided copies were no closer to the settled R_neg than the plain ones (hand runs pa-new1 to pa-new3, pa-diag and pa-chk, whose decks are not kept in the project). On the 2 pF netlist R_neg at 200 uA came within 3 ohm of its settled value about 6 us after the kick (pa-exp2), and the nine copies at that length would cost nearly three times the present bench.
+We tried to start the short runs from the settled state instead. A switch put 10 kOhm across the pins (and in some runs 1 kOhm or 43 kOhm across the filter resistor) until 0.5 or 2 us and then opened. The XO mean then followed XI's, but the core-off excursion still happened, and after 3.5 us the aided copies were no closer to the settled R_neg than the plain ones (hand runs pa-new1 to pa-new3, pa-diag and pa-chk, whose decks are not kept in the project). On the 2 pF netlist R_neg at 200 uA came within 3 ohm of its settled value about 6 us after the kick (pa-exp2), and the nine copies at that length would cost nearly three times the present bench. We also tried kicks closer to the target, in a scratch copy of the bench with the 0.6 and 1.0 copies moved to 0.8 and 0.9 (run probe-0p8-0p9-typ, 2026-12-22, on commit 3460f76). The short runs then read 174 ohm at 160 uA and 94 ohm at 180 uA, against 198 and 155 ohm on the settling run from below, so the kick already disturbs the reading at 0.8 of the target, and im_ss_ua came out at 179 uA, still under the row's 180.
 
 ### Settling
 
