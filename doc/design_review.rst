@@ -337,9 +337,12 @@ plainly that none does yet.
        205 uA at typ; pierce_settle runs the core with the crystal until its
        envelope settles (``make pierce-settle``).
      - pierce_settle at typ from 1.2 of the target: 204.7 uA with a time
-       constant of 98 us (run pa-settle-typ-1p2, doc/pierce.md). The run from
-       0.5 ran at run bias and had not settled after 250 us. The CI bench's
-       short runs still read 169 uA, so the row pierce_amplitude stays open.
+       constant of 98 us (run pa-settle-typ-1p2, doc/pierce.md); from 0.5 at
+       start bias, the cut at 164 uA after 59 us, within 10% at 158 us and a
+       fit of 206.2 uA with 127 us (run pierce-settle-typ-0p5-ic). The CI
+       bench's short runs still read 169 uA, so the row pierce_amplitude stays
+       open, and the model's start-up figures rest on that low reading
+       (startup_steady_state in signoff/pending).
    * - V1
      - line_post printed the injection error whatever code_error said, so a
        sample that never decoded could pass injection_error_mismatch.

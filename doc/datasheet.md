@@ -1,6 +1,6 @@
 # period-latch datasheet
 
-period-latch starts a 10 MHz crystal in a few hundred cycles without trim. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
+period-latch starts a 10 MHz crystal without trim, within about 100 cycles at typical on the noiseless model and within 3,000 cycles at every corner with the injection error widened by the period jitter. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
 
 Every figure below names the run that made it and says whether it comes from the schematic, the extracted TIA core (the only block drawn so far) or the real-number model. A figure marked unmet misses the specification's limit, and signoff/pending lists it with its reason.
 
@@ -85,6 +85,8 @@ Source: X is a bench that holds the TIA core's extraction (with every other bloc
 | Motional ringing after that START | at least 0.9 | | | 1.18 | uA | X, pd_release |
 | PD falling to the sequencer's release | at most 45 | 26.6 | 40.7 | 19.1 | ns | S, power_up |
 | Mirror start from EN, to 1% of final current | at most 500 | 138 | 306 | 125 | ns | S, mirror |
+
+The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, about 18% below the settled 205 uA. With the settled figures in their place (hand runs of the model, doc/model.md) the widened start-up is 1,365 cycles at typical, and at slow, with 205 uA assumed, 3,467 cycles, over the limit. The slow figure above is therefore no margin: on the settled steady state it would be missed until the line's injection error at slow comes within its limit.
 
 ## Start-up energy
 

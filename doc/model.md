@@ -60,3 +60,7 @@ From the model benches of the clean-clone CI run of commit 3460f76 (2026-12-22),
 | Wall time of the bench (s) | 1,798 | 1,783 | 1,742 |
 
 The model's stage-3 codes are those it decides with the fitted fixed delays; the transistor line decided 26 and 22 at typ, 12 and 7 at slow and 23 and 20 at fast, and the model's mean stage-3 code matches the line's. At slow the line's error is dominated by the ring running longer than the loop stage 3 latched, which the model leaves out, so agreement_ppm there is essentially the line's own error. Start-up at slow is the longest, because the widened error, -12,046 ppm at its low end, leaves the crystal far below its steady state at the end of injection, and the Pierce core needs most of the 2,398 cycles to climb; that is still within 3,000 cycles. Almost all of the bench's time goes to the pierce bench (852 s at typ) and the transistor line (717 s).
+
+### The steady state the model is given
+
+The model takes the Pierce core's steady state and its run-bias R_neg table from the pierce bench, whose short runs read the steady state about 18% low (169 uA at typical, where the settling runs give 205 and 206 uA, Pierce core record). The start-up figures above are therefore measured against a target that is too low. To see how much that matters, the model was run by hand on 2026-12-22 with the typical parameters of the CI run above and the settled figures in their place (im_ss 205 uA, R_neg at run bias 340, 268 and 100 ohm at 0.3, 0.6 and 1.0 of it, trip_frac 0.80, script not kept): start-up took 387 cycles noiseless and 1,050 and 1,365 cycles at the widened low and high errors, and the noiseless energy was 52.0 nJ. Both stay within their limits at typical. At slow no settling run exists. With 205 uA assumed there as well (R_neg 360, 257 and 100 ohm, the slow trip_frac of 0.74 kept), start-up took 1,065 cycles noiseless and 3,467 and 2,174 cycles at the widened low and high errors. The low end, -12,046 ppm, comes from the transistor line's -8,771 ppm at slow. So the startup_cycles row at slow is met on the bench's low steady state and would be missed on the settled one, as long as the line misses its injection error at slow. signoff/pending lists this as startup_steady_state.
