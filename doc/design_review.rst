@@ -339,7 +339,8 @@ plainly that none does yet.
      - pierce_settle at typ from 1.2 of the target: 204.7 uA with a time
        constant of 98 us (run pa-settle-typ-1p2, doc/pierce.md); from 0.5 at
        start bias, the cut at 164 uA after 59 us, within 10% at 158 us and a
-       fit of 206.2 uA with 127 us (run pierce-settle-typ-0p5-ic). The CI
+       fit of 206.2 uA with 127 us (run pierce-settle-typ-0p5-ic); at slow
+       from 1.2, 184.1 uA with 84 us (pierce-settle-slow-1p2). The CI
        bench's short runs still read 169 uA, so the row pierce_amplitude stays
        open, and the model's start-up figures rest on that low reading
        (startup_steady_state in signoff/pending).

@@ -72,7 +72,7 @@ The calibration figures differ from the earlier runs pshunt-typ, -slow and -fast
 
 The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 8 ps at every corner. At slow the ring runs 844 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's thirty mismatch samples (line mismatch record, before the bias-line gates, superseded) decoded in 17 cases and met 2,000 ppm in 6; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours.
 
-The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical. Those start-up figures rest on the pierce bench's steady state, which reads about 18% low: with the settled 205 uA in its place, by hand, the widened start-up is 1,365 cycles at typical, and at slow, where 205 uA is assumed because no settling run exists there, 3,467 cycles, over the 3,000 of the specification (doc/model.md; listed in signoff/pending). Its agreement with the transistor line misses 500 ppm at every corner, because the model puts the latched period in the middle of the fine element that the transistor codes name, so the figure is the transistor line's error beyond an ideal line with the same element delays. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical. Those start-up figures rest on the pierce bench's steady state, which reads about 18% low: with the settled 205 uA in its place, by hand, the widened start-up is 1,365 cycles at typical, and with the settled 184 uA at slow 3,364 cycles, over the 3,000 of the specification (doc/model.md; listed in signoff/pending). Its agreement with the transistor line misses 500 ppm at every corner, because the model puts the latched period in the middle of the fine element that the transistor codes name, so the figure is the transistor line's error beyond an ideal line with the same element delays. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 

@@ -86,7 +86,7 @@ Source: X is a bench that holds the TIA core's extraction (with every other bloc
 | PD falling to the sequencer's release | at most 45 | 26.6 | 40.7 | 19.1 | ns | S, power_up |
 | Mirror start from EN, to 1% of final current | at most 500 | 138 | 306 | 125 | ns | S, mirror |
 
-The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, about 18% below the settled 205 uA. With the settled figures in their place (hand runs of the model, doc/model.md) the widened start-up is 1,365 cycles at typical, and at slow, with 205 uA assumed, 3,467 cycles, over the limit. The slow figure above is therefore no margin: on the settled steady state it would be missed until the line's injection error at slow comes within its limit.
+The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, against 205 uA settled at typical and 184 uA at slow. With the settled figures in their place (hand runs of the model, doc/model.md) the widened start-up is 1,365 cycles at typical and 3,364 cycles at slow, over the limit. The slow figure above is therefore no margin: on the settled steady state it would be missed until the line's injection error at slow comes within its limit.
 
 ## Start-up energy
 

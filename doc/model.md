@@ -63,4 +63,4 @@ The model's stage-3 codes are those it decides with the fitted fixed delays; the
 
 ### The steady state the model is given
 
-The model takes the Pierce core's steady state and its run-bias R_neg table from the pierce bench, whose short runs read the steady state about 18% low (169 uA at typical, where the settling runs give 205 and 206 uA, Pierce core record). The start-up figures above are therefore measured against a target that is too low. To see how much that matters, the model was run by hand on 2026-12-22 with the typical parameters of the CI run above and the settled figures in their place (im_ss 205 uA, R_neg at run bias 340, 268 and 100 ohm at 0.3, 0.6 and 1.0 of it, trip_frac 0.80, script not kept): start-up took 387 cycles noiseless and 1,050 and 1,365 cycles at the widened low and high errors, and the noiseless energy was 52.0 nJ. Both stay within their limits at typical. At slow no settling run exists. With 205 uA assumed there as well (R_neg 360, 257 and 100 ohm, the slow trip_frac of 0.74 kept), start-up took 1,065 cycles noiseless and 3,467 and 2,174 cycles at the widened low and high errors. The low end, -12,046 ppm, comes from the transistor line's -8,771 ppm at slow. So the startup_cycles row at slow is met on the bench's low steady state and would be missed on the settled one, as long as the line misses its injection error at slow. signoff/pending lists this as startup_steady_state.
+The model takes the Pierce core's steady state and its run-bias R_neg table from the pierce bench, whose short runs read the steady state about 18% low (169 uA at typical, where the settling runs give 205 and 206 uA, Pierce core record). The start-up figures above are therefore measured against a target that is too low. To see how much that matters, the model was run by hand on 2026-12-22 with the typical parameters of the CI run above and the settled figures in their place (im_ss 205 uA, R_neg at run bias 340, 268 and 100 ohm at 0.3, 0.6 and 1.0 of it, trip_frac 0.80, script not kept): start-up took 387 cycles noiseless and 1,050 and 1,365 cycles at the widened low and high errors, and the noiseless energy was 52.0 nJ. Both stay within their limits at typical. At slow the settling run from 1.2 of the target (pierce-settle-slow-1p2, Pierce core record) gives 184 uA. With that in place (R_neg 360, 257 and 100 ohm at 0.3, 0.6 and 1.0 of it, the slow trip_frac of 0.74 kept as a share of it), start-up took 132 cycles noiseless and 3,364 and 2,059 cycles at the widened low and high errors. A first hand run with 205 uA assumed at slow, before that settling run, gave 3,467 cycles at the low end. The low end, -12,046 ppm, comes from the transistor line's -8,771 ppm at slow. So the startup_cycles row at slow is met on the bench's low steady state and would be missed on the settled one, as long as the line misses its injection error at slow. signoff/pending lists this as startup_steady_state.

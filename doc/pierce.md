@@ -101,19 +101,20 @@ We tried to start the short runs from the settled state instead. A switch put 10
 
 ### Settling
 
-The pierce_settle bench runs the core with the same neighbours as the pierce bench (mirror, TIA in RUN, 2 pF on each pin, 0.5 ohm in each rail) from 0.5 or 1.2 of 200 uA, one start a run, and samples the envelope every 1 us. The settled amplitude and the time constant come from a three-point exponential fit to 10 us means spread over the second half of the run. The first two runs below were made on 2026-12-22 on commit 4bf79ad with uncommitted changes to spice/pierce_core.sp, with build/scratch/pierce.toml; the third on 2026-12-22 on commit 73c46f9, whose Pierce core is the same, with `signoff sim benches/long-runs.toml pierce_settle --corner typ --schematic --at start=0.5`. That configuration takes the TIA core from its schematic rather than its extraction, which cuts the run time by about 40%. In RUN the TIA core is idle and only loads XI. The command was `signoff sim build/scratch/pierce.toml pierce_settle --corner typ --at start=...`.
+The pierce_settle bench runs the core with the same neighbours as the pierce bench (mirror, TIA in RUN, 2 pF on each pin, 0.5 ohm in each rail) from 0.5 or 1.2 of 200 uA, one start a run, and samples the envelope every 1 us. The settled amplitude and the time constant come from a three-point exponential fit to 10 us means spread over the second half of the run. The first two runs below were made on 2026-12-22 on commit 4bf79ad with uncommitted changes to spice/pierce_core.sp, with build/scratch/pierce.toml; the third and fourth on 2026-12-22 on commit 73c46f9, whose Pierce core is the same, with `signoff sim benches/long-runs.toml pierce_settle --corner typ --schematic --at start=0.5` and `--corner slow --schematic --at start=1.2`. The last is at slow, the others at typical. That configuration takes the TIA core from its schematic rather than its extraction, which cuts the run time by about 40%. In RUN the TIA core is idle and only loads XI. The command was `signoff sim build/scratch/pierce.toml pierce_settle --corner typ --at start=...`.
 
 | Run | Start | Length | im_first_ua (2 us) | im_end_ua | im_fit_ua | tau_fit_us | t10_us | t2_us | overshoot_pct | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
 | pa-settle-typ-1p2 | 1.2 | 170 us | 239.3 | 211.0 | 204.7 | 98 | 50 | not reached | -3.0 | 2309 s |
 | pa-settle-typ-0p5 | 0.5 | 250 us | 100.8 | 182.7 | (219) | (188) | not reached | not reached | -16.5 | 3229 s |
 | pierce-settle-typ-0p5-ic | 0.5, start bias | 250 us | 101.9 | 195.9 | 206.2 | 127 | 158 | not reached | -4.9 | 2714 s |
+| pierce-settle-slow-1p2 (slow) | 1.2 | 170 us | 239.4 | 192.1 | 184.1 | 84 | 96 | not reached | -4.2 | 2261 s |
 
 im_end_ua is the mean of the last 5 us. t10_us and t2_us are the last sample outside 10% and 2% of im_fit_ua, and "not reached" means the envelope was still outside at the end. overshoot_pct is how far the envelope went past im_fit_ua in the direction it came from, so a negative value is the closest it got. From 0.5 the fit spans only the climb, and its figures in parentheses are not a settled value.
 
 From 1.2 the envelope falls with the core nearly off and then slows as the loop takes over. It had not passed the settled value after 170 us. From 0.5 the first run started with the start detector latched (the operating point chose det high), so it climbed at run bias. R_neg along that climb was 300 ohm at 100 uA, 272 at 120, 239 at 140, 198 at 160 and 155 at 180 uA, and the fall from 1.2 ended at 85 ohm at 211 uA. Both cross Rm at 205 uA, which agrees with the fit from above. A second run from 0.5 with a nodeset on det (pa-settle-typ-0p5s) gave the same figures, because the latch kept det high through the operating point. The bench now holds det low with .ic for the operating point, so that a run from 0.5 starts at start bias as after HOLD and shows the cut. The 1.2 run was made before that change and started at run bias.
 
-At run bias the climb from 0.5 to within 10% takes well over 250 us, because R_neg is only 150 to 300 ohm on the way. This is the case the start bias is there for. With the start bias (pierce-settle-typ-0p5-ic) the envelope climbed from 102 uA and the start detector tripped after 59 us at 164 uA, 0.80 of the settled amplitude. The 0.81 that the pierce bench prints as trip_frac is therefore right as a share of the settled amplitude, and the bench's error lies in im_ss_ua. After the cut the core climbed at run bias and came within 10% of the settled amplitude at 158 us. It was still 5% below it at 250 us, and its fit gives 206 uA with a time constant of 127 us, which agrees with the 205 uA of the run from above. So from 0.8 of the target the run bias needs about 100 us, some 1,000 crystal cycles, to come within 10%, and a start-up that hands the core less than 0.9 of its steady state pays that.
+At run bias the climb from 0.5 to within 10% takes well over 250 us, because R_neg is only 150 to 300 ohm on the way. This is the case the start bias is there for. With the start bias (pierce-settle-typ-0p5-ic) the envelope climbed from 102 uA and the start detector tripped after 59 us at 164 uA, 0.80 of the settled amplitude. The 0.81 that the pierce bench prints as trip_frac is therefore right as a share of the settled amplitude, and the bench's error lies in im_ss_ua. After the cut the core climbed at run bias and came within 10% of the settled amplitude at 158 us. It was still 5% below it at 250 us, and its fit gives 206 uA with a time constant of 127 us, which agrees with the 205 uA of the run from above. At slow the run from 1.2 settles lower, at 184 uA by its fit with a time constant of 84 us, against the short runs' 169 uA, which read 8% low there. So from 0.8 of the target the run bias at typical needs about 100 us, some 1,000 crystal cycles, to come within 10%, and a start-up that hands the core less than 0.9 of its steady state pays that.
 
 ### Cost
 
@@ -121,7 +122,7 @@ One thread took about 1 s for xtal and 133 to 144 s for driver (2026-12-20). The
 
 ## Known gaps
 
-The pierce bench's im_ss_ua reads about 18% low at typical, because its short runs start from a kick that switches the core off for a while (see Pierce bench). The settled amplitude comes from pierce_settle, which has been run at typical only. Nothing yet shows the settled amplitude at slow and fast.
+The pierce bench's im_ss_ua reads about 18% low at typical, because its short runs start from a kick that switches the core off for a while (see Pierce bench). The settled amplitude comes from pierce_settle: 205 and 206 uA at typical and 184 uA at slow (from above only). Nothing yet shows it at fast, and the slow run from below has not been made.
 
 The start detector trips at 0.80 of the settled amplitude at typical (164 uA, pierce-settle-typ-0p5-ic), against the 0.9 that the start-up budget assumes. After the cut the core climbs at run bias, which from 0.8 takes about 100 us to come within 10% at typical (see Settling). A larger sink on det would raise the trip point, but it has not been tried.
 
