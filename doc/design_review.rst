@@ -155,7 +155,8 @@ plainly that none does yet.
      - The cut is aimed at 1.0 of the steady-state amplitude.
      - ``pierce`` prints the trip point (trip_frac): 0.81, 0.74 and 0.84 of
        the short runs' steady amplitude at typ, slow and fast (clean-clone CI
-       run of 3460f76), about 0.67 of the settled amplitude at typ, so the cut is
+       run of 3460f76); a settling run from 0.5 at typ tripped at 164 uA, 0.80
+       of its settled amplitude (pierce-settle-typ-0p5-ic), so the cut is
        earlier than aimed and the model carries it. The threshold with
        mismatch is not measured yet.
    * - S5

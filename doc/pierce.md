@@ -47,7 +47,7 @@ Near the target R_neg falls by about 2.3 ohm per uA of motional current, so the 
 
 ### Start bias
 
-The start group adds twice the run device, so the core starts at three times its run current. It is switched at its drain by a PMOS whose gate is the latched output (trip) of the second detector. That detector compares its mean current with about 4 uA from VBN on a 2 pF node (det). It trips at about 137 uA of motional current at typical (the pierce bench's start copies), two thirds of the settled amplitude, and a weak PMOS then holds det high until the next reset. Because the start group hangs on the same ctl diode, the loop also limits the amplitude while the start bias is on.
+The start group adds twice the run device, so the core starts at three times its run current. It is switched at its drain by a PMOS whose gate is the latched output (trip) of the second detector. That detector compares its mean current with about 4 uA from VBN on a 2 pF node (det). It tripped at 164 uA of motional current at typical on a settling run from half the target, 0.80 of the settled amplitude (see Settling), and a weak PMOS then holds det high until the next reset. Because the start group hangs on the same ctl diode, the loop also limits the amplitude while the start bias is on.
 
 HOLD keeps det low and the start bias on. The detector reset also pulls the detector gates to VDD, because the drivers swing XI by VDRV and the loop would otherwise switch the core off and keep it off for about 1 us after HOLD falls. With the detectors off, the core draws its full current during the reset (about 430 uA at typical with the start group). We first shorted the gates to their bias instead, but that switch had too little gate drive at the slow corner, and R_neg after release fell to 20 ohm there. The reset is stretched to about 0.85 us after HOLD falls, so the DC step on XI has left the coupling capacitor before the detectors look.
 
@@ -95,7 +95,7 @@ The pierce bench was run on 2026-12-22 on commit 29c5afc with the bench's maximu
 
 Each copy of the core starts from its operating point with the crystal set to a share of 200 uA, and R_neg comes from the envelope growth between one-cycle windows at 1.2 and 1.7 us. The run copies start with the start detector tripped. In the start copies a source holds det at 0.4 VDD through 1 kOhm (10 kOhm let det rise and trip the detector, see the failure notes), so the start group stays on at every swing, and the source's mean current is the start detector's excess over its sink. trip_frac is the motional current where that excess crosses zero (a quadratic through three start copies), divided by im_ss_ua. i_run_ua and i_start_ua are the mean VDD currents of the core alone over five cycles from 1.2 us, interpolated to im_ss_ua. tau_filter_us and tau_bias_us are group delays from .ac runs at the operating point: from a current into ctl to the core gates (ctlf), and from a current into XO to XI. The driven copy lets go at 0.3 us. rneg_release comes from its growth between 0.2 and 1.4 us after HOLD falls, and start_held asks that trip stays low until 1.5 us after HOLD falls, about 0.65 us after the detectors start to look.
 
-Far from the target the short runs read the loop as it settles, but near the target they do not. The kick to 200 uA switches the core off for about 1.5 us (see the amplitude loop), and rneg_1p0 is read while the core recovers. At 120 uA the bench reads 269 ohm at typical, and the settling run from below passes 120 uA with 272 ohm. At 200 uA it reads -6 ohm, where the settled loop has R_neg close to Rm. im_ss_ua from the short runs is therefore 169 uA at typical against about 205 uA settled (18% low), and trip_frac, i_run_ua and i_start_ua, which are scaled to or taken at im_ss_ua, carry the same error. The start detector's trip point itself, 0.81 times im_ss_ua, is a motional current of about 137 uA at typical, or 0.67 of the settled amplitude.
+Far from the target the short runs read the loop as it settles, but near the target they do not. The kick to 200 uA switches the core off for about 1.5 us (see the amplitude loop), and rneg_1p0 is read while the core recovers. At 120 uA the bench reads 269 ohm at typical, and the settling run from below passes 120 uA with 272 ohm. At 200 uA it reads -6 ohm, where the settled loop has R_neg close to Rm. im_ss_ua from the short runs is therefore 169 uA at typical against about 205 uA settled (18% low), and trip_frac, i_run_ua and i_start_ua, which are scaled to or taken at im_ss_ua, carry the same error. The start detector's trip point from the bench, 0.81 times im_ss_ua, is a motional current of about 137 uA at typical, where the settling run from half the target tripped at 164 uA, 0.80 of its settled amplitude. As a share, trip_frac therefore agrees with the settling run, and it is the share that the model uses.
 
 We tried to start the short runs from the settled state instead. A switch put 10 kOhm across the pins (and in some runs 1 kOhm or 43 kOhm across the filter resistor) until 0.5 or 2 us and then opened. The XO mean then followed XI's, but the core-off excursion still happened, and after 3.5 us the aided copies were no closer to the settled R_neg than the plain ones (hand runs pa-new1 to pa-new3, pa-diag and pa-chk, whose decks are not kept in the project). On the 2 pF netlist R_neg at 200 uA came within 3 ohm of its settled value about 6 us after the kick (pa-exp2), and the nine copies at that length would cost nearly three times the present bench. We also tried kicks closer to the target, in a scratch copy of the bench with the 0.6 and 1.0 copies moved to 0.8 and 0.9 (run probe-0p8-0p9-typ, 2026-12-22, on commit 3460f76). The short runs then read 174 ohm at 160 uA and 94 ohm at 180 uA, against 198 and 155 ohm on the settling run from below, so the kick already disturbs the reading at 0.8 of the target, and im_ss_ua came out at 179 uA, still under the row's 180.
 
