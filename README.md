@@ -140,6 +140,6 @@ One thread a run, from the clean-clone CI run of commit 3460f76 (2026-12-22), wh
 | logic | Icarus, both sequencer benches | | | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | | | about 9 min |
 
-That clean-clone `.ci/run` with an empty HOME took 39.2 min of wall time (2,351 s) on this 8-core machine, with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 39 of 50 items, faults 3 of 3) and SIGNOFF PASS for the drawn TIA core, with 78 tests passed and 0 failed. Its longest items are the three model benches, each of which runs the pierce bench and the line again, and the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 06c8317, before the model, took 40.6 min, with the three calibration runs the longest.
+That clean-clone `.ci/run` with an empty HOME took 39.2 min of wall time (2,351 s) on this 8-core machine, with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 39 of 50 items, faults 3 of 3) and SIGNOFF PASS for the drawn TIA core, with 78 tests passed and 0 failed. Its longest items are the three model benches, each of which runs the pierce bench and the line again, and the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 06c8317, before the model, took 40.6 min, with the three calibration runs the longest. The clean-clone run of commit d944471 gave the same figures in every row and took 54.0 min, because signoff started its calibration run at fast 17 minutes in, beside the model benches.
 
 The macro has 1,849 MOS instances with its bench fixtures (delay_line 1,566, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), 1,971 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
