@@ -194,8 +194,8 @@ let tau_bias_us = -1e6*atan(imag(hb)/real(hb))/wlast
 echo "tau_filter_us = $&tau_filter_us"
 echo "tau_bias_us = $&tau_bias_us"
 
-* 150 ps step: at 200 ps the fast corner stopped on a time step too small at 1.709 us in a
-* run copy. 10 kOhm on det instead let det rise and trip the start detector in its copies
+* 150 ps step, because at 200 ps the fast corner stopped on a time step too small
+* (failure notes, Pierce core and model)
 tran 150p 1.8u 0 150p
 
 * Envelope growth over one-cycle windows at 1.2 and 1.7 us, R_neg = Rm + 2 Lm ln(growth)/time.

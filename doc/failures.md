@@ -121,3 +121,5 @@ XO has to stay within a few ohms of a rail for the ringing, and XI has to sit at
 **A nodeset lost to the start detector's latch.** A run of pierce_settle from 0.5 of the target with a nodeset holding det low still started at run bias, because the latch kept det high through the operating point (pa-settle-typ-0p5s). The deck now sets det low with .ic.
 
 **The line bench's supply current could not be measured.** A meas of i(Vdd) in the line bench failed because the deck saves only named vectors, which voided three runs of the line at the start of the model work. i(Vdd) is now saved.
+
+**The model fault's check stopped before it tested start-up.** tests/startup_check.tcl ran tia_noise through `signoff sim`, which exits non-zero when a row misses, and with the planted fault the jitter row always misses. The clean-clone CI run of 29c5afc therefore failed the fault small_coupling_capacitor with no start-up figure. The check now reads the jitter from the run log whatever the exit code, and fails if the log holds none.
