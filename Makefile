@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: build tt corners mc sweep-fine crossings logic flow test signoff clean model xtal-sweep pierce-settle plots
+.PHONY: build tt corners mc sweep-fine crossings line-crossings logic flow test signoff clean model xtal-sweep pierce-settle plots
 
 build: build/sequencer.vvp build/sequencer_cells.sp spice/delay_line.sp benches/sequencer_cosim.inc build/layout/tia_core.gds
 
@@ -70,6 +70,15 @@ crossings: build
 	  done; \
 	done; \
 	exit $$status
+
+# the delay line with the sequencer at every crossing of supply and temperature with each process,
+# one run a crossing; make -j8 -k line-crossings runs them side by side and records every miss
+LINE_CROSSINGS := $(foreach p,tt ss ff,$(foreach v,low high,$(foreach t,cold hot,$(p)_$(v)_$(t))))
+line-crossings: $(addprefix line-crossing-,$(LINE_CROSSINGS))
+
+line-crossing-%: build
+	signoff sim benches/line-crossings.toml line --corner $* --samples 0 \
+		--out build/signoff/line-crossings-$*
 
 # block benches at typical, then the real-number model; CORNER=slow or fast for the others
 CORNER ?= typ

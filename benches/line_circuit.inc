@@ -71,7 +71,7 @@ Cload_tia VDD_TIA VSS 1p
 .control
 set num_threads=1
 set wr_vecnames
-save v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF) v(VDD_LINE) v(START) v(BANK2) i(Vdd)
+save v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF) v(VDD_LINE) v(START) v(DRV_EN) v(BANK2) i(Vdd)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(Q20) v(Q21) v(Q22) v(Q23) v(Q24) v(Q25) v(Q26) v(Q27)
 + v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10) v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15) v(SEL16) v(SEL17) v(SEL18) v(SEL19) v(SEL20) v(SEL21) v(SEL22) v(SEL23) v(SEL24) v(SEL25) v(SEL26) v(SEL27) v(SEL28) v(SEL29) v(SEL30) v(SEL31) v(SEL32) v(SEL33) v(SEL34) v(SEL35) v(SEL36) v(SEL37) v(SEL38) v(SEL39) v(SEL40) v(SEL41) v(SEL42) v(SEL43) v(SEL44) v(SEL45) v(SEL46) v(SEL47) v(SEL48) v(SEL49) v(SEL50) v(SEL51) v(SEL52) v(SEL53) v(SEL54) v(SEL55) v(SEL56) v(SEL57) v(SEL58) v(SEL59) v(SEL60) v(SEL61) v(SEL62) v(SEL63) v(SEL64) v(SEL65) v(SEL66) v(SEL67) v(SEL68) v(SEL69) v(SEL70) v(SEL71)
 * The maximum step is 200 ps, as in every crystal bench. With 1 ns the run stopped on
@@ -83,7 +83,7 @@ rusage totiter tranpoints traniter trantime
 meas tran idd_line avg i(Vdd) from=100n to=1.8u
 let idd_line_ua = -1e6*idd_line
 echo "idd_line_ua = $&idd_line_ua"
-wrdata line.dat v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF) v(VDD_LINE) v(START)
+wrdata line.dat v(CLK_INJ) v(OUT) v(RING) v(CODE_ERROR) v(CLK_REF) v(VDD_LINE) v(START) v(DRV_EN)
 * the codes move only at CLK_REF edges, so the 1 ns output grid keeps them
 linearize v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(Q20) v(Q21) v(Q22) v(Q23) v(Q24) v(Q25) v(Q26) v(Q27) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10) v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15) v(SEL16) v(SEL17) v(SEL18) v(SEL19) v(SEL20) v(SEL21) v(SEL22) v(SEL23) v(SEL24) v(SEL25) v(SEL26) v(SEL27) v(SEL28) v(SEL29) v(SEL30) v(SEL31) v(SEL32) v(SEL33) v(SEL34) v(SEL35) v(SEL36) v(SEL37) v(SEL38) v(SEL39) v(SEL40) v(SEL41) v(SEL42) v(SEL43) v(SEL44) v(SEL45) v(SEL46) v(SEL47) v(SEL48) v(SEL49) v(SEL50) v(SEL51) v(SEL52) v(SEL53) v(SEL54) v(SEL55) v(SEL56) v(SEL57) v(SEL58) v(SEL59) v(SEL60) v(SEL61) v(SEL62) v(SEL63) v(SEL64) v(SEL65) v(SEL66) v(SEL67) v(SEL68) v(SEL69) v(SEL70) v(SEL71)
 wrdata codes.dat v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(Q16) v(Q17) v(Q18) v(Q19) v(Q20) v(Q21) v(Q22) v(Q23) v(Q24) v(Q25) v(Q26) v(Q27) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10) v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15) v(SEL16) v(SEL17) v(SEL18) v(SEL19) v(SEL20) v(SEL21) v(SEL22) v(SEL23) v(SEL24) v(SEL25) v(SEL26) v(SEL27) v(SEL28) v(SEL29) v(SEL30) v(SEL31) v(SEL32) v(SEL33) v(SEL34) v(SEL35) v(SEL36) v(SEL37) v(SEL38) v(SEL39) v(SEL40) v(SEL41) v(SEL42) v(SEL43) v(SEL44) v(SEL45) v(SEL46) v(SEL47) v(SEL48) v(SEL49) v(SEL50) v(SEL51) v(SEL52) v(SEL53) v(SEL54) v(SEL55) v(SEL56) v(SEL57) v(SEL58) v(SEL59) v(SEL60) v(SEL61) v(SEL62) v(SEL63) v(SEL64) v(SEL65) v(SEL66) v(SEL67) v(SEL68) v(SEL69) v(SEL70) v(SEL71)

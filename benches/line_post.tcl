@@ -16,6 +16,7 @@ lassign [measure::signal $data CODE_ERROR] - flag
 lassign [measure::signal $data CLK_REF] - reference
 lassign [measure::signal $data VDD_LINE] - rail
 lassign [measure::signal $data START] - start
+lassign [measure::signal $data DRV_EN] - drive
 
 # CLK_REF edges counted as the sequencer counts them, from the first after START
 set start_time [measure::first_edge $times $start $level rising]
@@ -54,22 +55,28 @@ puts "rail_latch_mv = [expr {$latch_rail * 1e3}]"
 puts "rail_ring_mv = [expr {$ring_rail * 1e3}]"
 puts "rail_shift_uv = [expr {($ring_rail - $latch_rail) * 1e6}]"
 
-# CLK_INJ over whole loops after ring closure
-set inject [measure::crossings_between $times $clock $level rising $ring_start]
-lassign [measure::even_loops $inject] first last
-if {$decoded} {
-    puts "inj_error_ppm = [dict get [measure::period_error $inject $series_hz $first $last] error_ppm]"
-}
-puts "inj_periods = [expr {$last - $first}]"
-
 # The same against the square on CLK_REF, whose period the sweeps of the input move: its mean
 # period over every rising edge after START
 set input [measure::period_error $edges $series_hz 0 [expr {[llength $edges] - 1}]]
 set input_hz [expr {1.0 / [dict get $input period_s]}]
 puts "input_ppm = [dict get $input error_ppm]"
-if {$decoded} {
-    puts "inj_vs_input_ppm = [dict get [measure::period_error $inject $input_hz $first $last] error_ppm]"
+
+# A sample that did not decode leaves the ring without a stage-3 leg, so it prints none of the
+# ring's figures.
+if {!$decoded} {
+    exit 0
 }
+
+# START to the first drive edge, in crystal cycles
+set enable [measure::first_edge $times $drive $level rising $start_time]
+puts "enable_cycles = [expr {($enable - $start_time) * $series_hz}]"
+
+# CLK_INJ over whole loops after ring closure
+set inject [measure::crossings_between $times $clock $level rising $ring_start]
+lassign [measure::even_loops $inject] first last
+puts "inj_error_ppm = [dict get [measure::period_error $inject $series_hz $first $last] error_ppm]"
+puts "inj_periods = [expr {$last - $first}]"
+puts "inj_vs_input_ppm = [dict get [measure::period_error $inject $input_hz $first $last] error_ppm]"
 
 # rising against falling loop delay, from the ring output's high and low times
 lassign [measure::high_low $times $out $level $ring_start] high low

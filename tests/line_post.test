@@ -40,8 +40,8 @@ proc write_run {folder names columns} {
 }
 
 # A line run: START at 100 ns, CLK_REF at 100 ns from 150 ns, the ring closed at 1300 ns and
-# running at ring_period after a second cycle 5 ns longer, code_error at its end level, the given
-# selected taps, and a rail rising 1 mV a microsecond from vdd
+# running at ring_period after a second cycle 5 ns longer, DRV_EN rising at 1310 ns, code_error
+# at its end level, the given selected taps, and a rail rising 1 mV a microsecond from vdd
 proc line_run {name ring_period error_level taps} {
     global scratch
     set folder [file join $scratch $name]
@@ -62,7 +62,7 @@ proc line_run {name ring_period error_level taps} {
         lappend ring_falls [expr {1300e-9 + ($k + 0.5) * $ring_period + $stretch}]
     }
 
-    set columns [lrepeat 8 {}]
+    set columns [lrepeat 9 {}]
     for {set i 0} {$i <= 3600} {incr i} {
         set time [expr {$i * 0.5e-9}]
         set row [list $time \
@@ -72,12 +72,13 @@ proc line_run {name ring_period error_level taps} {
             [expr {$time > 1500e-9 ? $error_level : 0.0}] \
             [square $time $reference_rises $reference_falls $vdd] \
             [expr {$vdd + $time * 1e3}] \
-            [square $time {100e-9} {} $vdd]]
-        for {set j 0} {$j < 8} {incr j} {
+            [square $time {100e-9} {} $vdd] \
+            [square $time {1310e-9} {} $vdd]]
+        for {set j 0} {$j < 9} {incr j} {
             lset columns $j end+1 [lindex $row $j]
         }
     }
-    write_run [file join $folder line.dat] {v(clk_inj) v(out) v(ring) v(code_error) v(clk_ref) v(vdd_line) v(start)} $columns
+    write_run [file join $folder line.dat] {v(clk_inj) v(out) v(ring) v(code_error) v(clk_ref) v(vdd_line) v(start) v(drv_en)} $columns
 
     # Select lines SEL0 to SEL71 from 1 us to the end, and bank outputs Q0 to Q27 that read
     # Q0 to Q11 high up to 1.2 us, between edges 11 and 12, and Q21 to Q27 high after
@@ -157,6 +158,14 @@ test line-two-taps {a stage with two selected taps prints no injection error} -b
     lassign [post [line_run doubled 100e-9 0.0 {5 27 56 57}]] code figures
     list $code [dict get $figures stage3_tap] [dict get $figures decoded] [dict exists $figures inj_error_ppm]
 } -result {0 -1 0 0}
+
+test line-enable {START to the first drive edge in crystal cycles, and none for a sample that raised code_error} -body {
+    lassign [post [line_run enable 100e-9 0.0 $good_taps]] code figures
+    lassign [post [line_run enable_flagged 100e-9 1.2 $good_taps]] flagged_code flagged
+    set expected [expr {(1310.5e-9 - 100.5e-9) * [measure::series_hz]}]
+    list $code [expr {abs([dict get $figures enable_cycles] - $expected) < 1e-6}] $flagged_code \
+        [dict exists $flagged enable_cycles]
+} -result {0 1 0 0}
 
 test line-missing {a run folder without its codes fails and prints no injection error} -body {
     set folder [line_run missing 100e-9 0.0 $good_taps]
