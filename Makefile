@@ -72,8 +72,9 @@ crossings: build
 	exit $$status
 
 # the delay line with the sequencer at every crossing of supply and temperature with each process,
-# one run a crossing; make -j8 -k line-crossings runs them side by side and records every miss
+# and at four of them with a tenth more or less IREF, one run a crossing; make -j8 -k line-crossings runs them side by side and records every miss
 LINE_CROSSINGS := $(foreach p,tt ss ff,$(foreach v,low high,$(foreach t,cold hot,$(p)_$(v)_$(t))))
+LINE_CROSSINGS += tt_high_cold_iref_down ff_high_cold_iref_down tt_low_hot_iref_up ss_low_hot_iref_up
 line-crossings: $(addprefix line-crossing-,$(LINE_CROSSINGS))
 
 line-crossing-%: build

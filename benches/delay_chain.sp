@@ -33,15 +33,16 @@ X3b vdd vss vbn2 vbp2 s3a s3b fine_cell ms=12 wi=1u
 X3c vdd vss vbn2 vbp2 s3b s3c fine_cell ms=12 wi=1u
 X3d vdd vss vbn2 vbp2 s3c s3d fine_cell ms=12 wi=1u
 
-* the tap loads of the line: an idle mux leg and an open bank switch on each
+* the tap loads of the line: an idle mux leg and an open bank switch on each, behind a
+* tap buffer in stage 2
+XL1a vdd vss s1a idle1a dl_tapload
 XL1b vdd vss s1b idle1b dl_tapload
 XL1c vdd vss s1c idle1c dl_tapload
-XL1a vdd vss s1a idle1a dl_tapload
 XL1d vdd vss s1d idle1d dl_tapload
-XL2a vdd vss s2a idle2a dl_tapload
-XL2b vdd vss s2b idle2b dl_tapload
-XL2c vdd vss s2c idle2c dl_tapload
-XL2d vdd vss s2d idle2d dl_tapload
+XL2a vdd vss s2a idle2a dl_tapbuffer
+XL2b vdd vss s2b idle2b dl_tapbuffer
+XL2c vdd vss s2c idle2c dl_tapbuffer
+XL2d vdd vss s2d idle2d dl_tapbuffer
 XL3a vdd vss s3a idle3a dl_tapload
 XL3b vdd vss s3b idle3b dl_tapload
 XL3c vdd vss s3c idle3c dl_tapload
@@ -55,15 +56,21 @@ Cmux mux VSS 10f
 Cbank B VSS 5f
 .ends dl_tapload
 
+.subckt dl_tapbuffer VDD VSS A B
+XMN buffered A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP buffered A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL VDD VSS buffered B dl_tapload
+.ends dl_tapbuffer
+
 .control
 set num_threads=1
 tran 100p 1060n 0 100p
 let half = v(vdd)[0] / 2
-* stage 1 and 2 cells invert: an element is timed from one tap to the next
-meas tran d1r trig v(s1b) val=$&half td=600n fall=1 targ v(s1c) val=$&half td=600n rise=1
-meas tran d1f trig v(s1b) val=$&half td=600n rise=1 targ v(s1c) val=$&half td=600n fall=1
-meas tran d2r trig v(s2b) val=$&half td=600n fall=1 targ v(s2c) val=$&half td=600n rise=1
-meas tran d2f trig v(s2b) val=$&half td=600n rise=1 targ v(s2c) val=$&half td=600n fall=1
+* an element is timed from one tap to the next
+meas tran d1r trig v(s1b) val=$&half td=600n rise=1 targ v(s1c) val=$&half td=600n rise=1
+meas tran d1f trig v(s1b) val=$&half td=600n fall=1 targ v(s1c) val=$&half td=600n fall=1
+meas tran d2r trig v(s2b) val=$&half td=600n rise=1 targ v(s2c) val=$&half td=600n rise=1
+meas tran d2f trig v(s2b) val=$&half td=600n fall=1 targ v(s2c) val=$&half td=600n fall=1
 meas tran d3r trig v(s3b) val=$&half td=600n rise=1 targ v(s3c) val=$&half td=600n rise=1
 meas tran d3f trig v(s3b) val=$&half td=600n fall=1 targ v(s3c) val=$&half td=600n fall=1
 let d1_rise_ns = d1r * 1e9
@@ -77,7 +84,7 @@ let d2_ps = (d2r + d2f) / 2 * 1e12
 let d3_ps = (d3r + d3f) / 2 * 1e12
 let stage1_span_ns = 20 * d1_ns
 let stage2_span = 24 * d2_ps * 1e-3 / d1_ns
-let stage3_span = 28 * d3_ps / d2_ps
+let stage3_span = 32 * d3_ps / d2_ps
 echo "d1_rise_ns = $&d1_rise_ns"
 echo "d1_fall_ns = $&d1_fall_ns"
 echo "d2_rise_ps = $&d2_rise_ps"

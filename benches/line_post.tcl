@@ -29,7 +29,7 @@ puts "code_error = $code_error"
 lassign [measure::signal $codes 1] code_times
 set end [lindex $code_times end]
 set taps {}
-foreach {first count} {0 20 20 24 44 28} {
+foreach {first count} {0 20 20 24 44 32} {
     lappend taps [measure::selected_tap $codes $first $count $end $level]
 }
 foreach stage {1 2 3} tap $taps {
@@ -45,6 +45,11 @@ puts "decoded = $decoded"
 lassign [measure::line_code_times $edges] rise_at fall_at
 puts "stage3_rise_top = [measure::top_tap $codes $rise_at 1 $level]"
 puts "stage3_fall_top = [measure::top_tap $codes $fall_at 0 $level]"
+
+# stage-3 margin from the tap windows around the sample clocks
+if {[measure::print_stage3_margin $env(SIGNOFF_DIR) $level] ne {}} {
+    puts "stage3_margin: no tap windows in the run folder"
+}
 
 # switched line rail over the stage-3 latch and over the ring
 set ring_start [measure::last_edge $times $ring $level rising]

@@ -58,6 +58,11 @@ puts "clk_ref_stage3_fall_ps = [expr {$fall_error * 1e12}]"
 set latch_rail [measure::average $times $rail {*}[dict get $stage3 window]]
 puts "rail_latch_mv = [expr {$latch_rail * 1e3}]"
 
+# stage-3 margin from the tap windows around the sample clocks
+if {[measure::print_stage3_margin $env(SIGNOFF_DIR) $level] ne {}} {
+    puts "stage3_margin: no tap windows in the run folder"
+}
+
 if {!$injected} {
     if {$bench eq "top"} {
         puts "function_ok = 0"

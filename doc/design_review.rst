@@ -4,7 +4,7 @@ Design review
 Two readings of the plan before design work, each with only the specification,
 the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
 A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
-The whole-circuit runs of the reworked design gave H1.
+The whole-circuit runs of the reworked design gave H1 and H2.
 A third reading, of the reworked line, the blocks around it, the measurements
 and the plan revised again, gave L1 to L5, B1 to B5, V1 to V3, P1 to P5 and
 M1. The table holds those that this design acts on so far (B2 to B5, V1 to V3
@@ -47,7 +47,7 @@ plainly that none does yet.
    * - R3
      - A stage hand-off leaves the next stage too little time, its code is 0.
      - critical
-     - Tap one below the highest handed on; 24 elements in stage 2, 28 in
+     - Tap one below the highest handed on; 24 elements in stage 2, 32 in
        stage 3.
      - none yet: the recorded sweep of ``line`` in 40 ps steps over two stage-2
        elements at slow and fast has not been run.
@@ -175,9 +175,9 @@ plainly that none does yet.
      - The whole-circuit run is not in CI: about 2,900 instances and 385,000
        iterations took 2 h 26 min at typical.
      - critical
-     - A leaner delay line (one bank of 28 samplers shared by the stages,
+     - A leaner delay line (one bank of 32 samplers shared by the stages,
        mux legs without select inverters, connect modules at the sequencer's
-       static pins): 1,848 instances with fixtures, 1,566 in the line.
+       static pins): 2,056 instances with fixtures, 1,773 in the line.
      - Not closed. ``top`` still takes hours and stays in ``make tt`` and
        ``make corners``; CI runs ``calibration``. The instance counts miss the
        plan's 1,600 and 1,250 (signoff/pending).
@@ -194,8 +194,7 @@ plainly that none does yet.
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
      - critical
-     - Stages 1 and 2 use the same inverting cell, scaled by the ramp
-       capacitor only.
+     - Stages 1 and 2 use the same cell, scaled by the ramp capacitor only.
      - ``chain`` holds ``stage2_span`` and ``stage3_span`` to at least 2.3
        and ``stage1_span`` to 115 ns at every corner; the crossings record
        covers them too.
@@ -296,6 +295,13 @@ plainly that none does yet.
      - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
        and ``line`` through ``inj_error_ppm`` (make mc); calibration_error and
        ring_against_latch stand in signoff/pending.
+   * - H2
+     - At ff, 1.32 V, -40 C stage 3's rising code reached the top, code_error
+       rose and the crystal was never driven.
+     - critical
+     - Non-inverting cells, 32 fine taps, stage-2 tap buffers.
+     - ``make line-crossings``; ``line_stage3_margin`` and
+       ``calibration_stage3_margin``, at least 2 codes.
    * - B2
      - In power-down the mirror's input branch still passes IREF to VSS (10 uA
        at the bench, 11 uA at fast), and pd counted only VDD and VDRV.

@@ -12,7 +12,7 @@ module period_latch_model;
     // Schedule and taps, copied from rtl/sequencer.sv
     localparam int STAGE1_TAPS  = 20;
     localparam int STAGE2_TAPS  = 24;
-    localparam int STAGE3_TAPS  = 28;
+    localparam int STAGE3_TAPS  = 32;
     localparam int DRIVE_CYCLES = 100;
     localparam int PIERCE_LEAD  = 10;
     localparam int BLANK_EDGES  = 4;
@@ -385,20 +385,17 @@ module period_latch_model;
     endtask
 
     // Delay line
-    // The coarse elements invert, so an edge changes polarity at every element, and a path
-    // entered with one polarity times every second element with the other.
-    function automatic real coarse_path(input integer count, input real d_entry, input real d_other);
-        return ((count + 1) / 2) * d_entry + (count / 2) * d_other;
-    endfunction
+    // The elements do not invert, and the launch paths do, so an edge launched on a rising
+    // CLK_REF edge runs through the line falling and times every element with its fall delay.
+    // Figures named rise and fall follow the CLK_REF edge.
 
     // Highest tap reached, tap 0 being the stage input and -1 none
-    function automatic integer coarse_reached(input real residue, input real d_entry, input real d_other,
-                                              input integer taps);
+    function automatic integer coarse_reached(input real residue, input real element, input integer taps);
         integer count;
         if (residue < 0)
             return -1;
         count = 0;
-        while (count < taps - 1 && coarse_path(count + 1, d_entry, d_other) <= residue)
+        while (count < taps - 1 && (count + 1) * element <= residue)
             count++;
         return count;
     endfunction
@@ -451,19 +448,14 @@ module period_latch_model;
     // model then decides the same codes, and its ring error is what the element delays and
     // the rise-fall split leave, without the quantisation residue the codes cannot tell.
     task automatic fit_fixed_delays(input real period);
-        real residue1, residue2, stage2_entry, stage2_other, rest_rise, rest_fall;
-        stage2_entry = fit_k1 % 2 ? d2_rise : d2_fall;
-        stage2_other = fit_k1 % 2 ? d2_fall : d2_rise;
-        residue1 = (coarse_path(fit_k1 + 1, d1_rise, d1_fall) + coarse_path(fit_k1 + 2, d1_rise, d1_fall)) / 2;
-        residue2 = (coarse_path(fit_k2 + 1, stage2_entry, stage2_other)
-                    + coarse_path(fit_k2 + 2, stage2_entry, stage2_other)) / 2;
-        t_launch = period - residue1;
-        t_hand2  = residue1 - coarse_path(fit_k1, d1_fall, d1_rise) - residue2;
-        rest_rise = period - t_launch - coarse_path(fit_k1, d1_rise, d1_fall) - t_hand2
-                  - coarse_path(fit_k2, fit_k1 % 2 ? d2_fall : d2_rise, fit_k1 % 2 ? d2_rise : d2_fall);
-        rest_fall = period - t_launch - coarse_path(fit_k1, d1_fall, d1_rise) - t_hand2
-                  - coarse_path(fit_k2, stage2_entry, stage2_other);
-        t_hand3 = (rest_rise - (fit_c3_rise + 0.5) * d3_rise + rest_fall - (fit_c3_fall + 0.5) * d3_fall) / 2;
+        real residue1, residue2, rest_rise, rest_fall;
+        residue1  = (fit_k1 + 1.5) * d1_fall;
+        residue2  = (fit_k2 + 1.5) * d2_fall;
+        t_launch  = period - residue1;
+        t_hand2   = residue1 - fit_k1 * d1_fall - residue2;
+        rest_rise = period - t_launch - fit_k1 * d1_fall - t_hand2 - fit_k2 * d2_fall;
+        rest_fall = period - t_launch - fit_k1 * d1_rise - t_hand2 - fit_k2 * d2_rise;
+        t_hand3 = (rest_rise - (fit_c3_rise + 0.5) * d3_fall + rest_fall - (fit_c3_fall + 0.5) * d3_rise) / 2;
     endtask
 
     // Run
@@ -550,20 +542,17 @@ module period_latch_model;
         period_rise   = rise_edge[RISE_LAUNCH + 1] - rise_edge[RISE_LAUNCH];
         period_fall   = fall_edge[FALL_LAUNCH + 1] - fall_edge[FALL_LAUNCH];
 
-        // Launches alternate in polarity as the ring does: stage 1 rising, stage 2 falling, then
-        // the stage-3 pair rising and falling. Each stage hands on the tap below its top.
-        top1 = coarse_reached(period_stage1 - t_launch, d1_rise, d1_fall, STAGE1_TAPS);
+        // Stages 1 and 2 and the first stage-3 sample are launched on rising CLK_REF edges, the
+        // second stage-3 sample on a falling one. Each stage hands on the tap below its top.
+        top1 = coarse_reached(period_stage1 - t_launch, d1_fall, STAGE1_TAPS);
         k1   = top1 > 0 ? top1 - 1 : 0;
-        top2 = coarse_reached(period_stage2 - t_launch - coarse_path(k1, d1_fall, d1_rise) - t_hand2,
-                              k1 % 2 ? d2_rise : d2_fall, k1 % 2 ? d2_fall : d2_rise, STAGE2_TAPS);
+        top2 = coarse_reached(period_stage2 - t_launch - k1 * d1_fall - t_hand2, d2_fall, STAGE2_TAPS);
         k2   = top2 > 0 ? top2 - 1 : 0;
 
-        coarse_rise = t_launch + coarse_path(k1, d1_rise, d1_fall) + t_hand2
-                    + coarse_path(k2, k1 % 2 ? d2_fall : d2_rise, k1 % 2 ? d2_rise : d2_fall) + t_hand3;
-        coarse_fall = t_launch + coarse_path(k1, d1_fall, d1_rise) + t_hand2
-                    + coarse_path(k2, k1 % 2 ? d2_rise : d2_fall, k1 % 2 ? d2_fall : d2_rise) + t_hand3;
-        c3_rise = fine_reached(period_rise - coarse_rise, d3_rise);
-        c3_fall = fine_reached(period_fall - coarse_fall, d3_fall);
+        coarse_rise = t_launch + k1 * d1_fall + t_hand2 + k2 * d2_fall + t_hand3;
+        coarse_fall = t_launch + k1 * d1_rise + t_hand2 + k2 * d2_rise + t_hand3;
+        c3_rise = fine_reached(period_rise - coarse_rise, d3_fall);
+        c3_fall = fine_reached(period_fall - coarse_fall, d3_rise);
 
         code_error = top1 < 1 || top2 < 1 || c3_rise < 1 || c3_rise > STAGE3_TAPS - 2 ||
                      c3_fall < 1 || c3_fall > STAGE3_TAPS - 2;
@@ -574,10 +563,10 @@ module period_latch_model;
         // when it leaves the ring, so the midpoint sets the duty cycle and with it the drive's
         // fundamental, (4/pi) VDRV sin(pi duty).
         mid       = k1 / 2;
-        loop_rise = coarse_rise + ((c3_rise + c3_fall) / 2.0 + 0.5) * d3_rise + closure_error;
-        loop_fall = coarse_fall + ((c3_rise + c3_fall) / 2.0 + 0.5) * d3_fall + closure_error;
-        mid_rise  = t_launch + coarse_path(mid, d1_rise, d1_fall);
-        mid_fall  = t_launch + coarse_path(mid, d1_fall, d1_rise);
+        loop_rise = coarse_rise + ((c3_rise + c3_fall) / 2.0 + 0.5) * d3_fall + closure_error;
+        loop_fall = coarse_fall + ((c3_rise + c3_fall) / 2.0 + 0.5) * d3_rise + closure_error;
+        mid_rise  = t_launch + mid * d1_fall;
+        mid_fall  = t_launch + mid * d1_rise;
         if (forced) begin
             loop_rise = t_series * (1 + force_error_ppm * 1e-6);
             loop_fall = loop_rise;

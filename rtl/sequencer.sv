@@ -2,7 +2,7 @@
 //
 // START is latched without a clock and turns the bias, the TIA and the delay line on. We then
 // count CLK_REF rising edges to open and sample the three delay-line stages in turn through one
-// bank of 28 samplers, switched to the stage being measured, and priority-decode each code into a
+// bank of 32 samplers, switched to the stage being measured, and priority-decode each code into a
 // one-hot tap select (stage 3 is sampled on a rising and a falling edge and the mean code is used).
 // Once the ring is closed, its XOR clock CLK_INJ times 100 drive cycles, enables the Pierce bias
 // ten cycles before the end and raises READY.
@@ -15,7 +15,7 @@ module sequencer (
     input  wire         clk_inj,
     input  wire         start,
     input  wire         pd,
-    input  wire  [27:0] q,
+    input  wire  [31:0] q,
     output logic        bias_en,
     output logic        tia_en,
     output logic        tia_hold,
@@ -38,8 +38,8 @@ module sequencer (
     output logic        loads,
     output logic        pierce_hold,
     output logic        ready,
-    output logic [71:0] sel,
-    output logic [71:0] sel_n,
+    output logic [75:0] sel,
+    output logic [75:0] sel_n,
     output logic [19:0] mid,
     output logic [19:0] mid_n,
     output logic        code_error
@@ -47,21 +47,20 @@ module sequencer (
 
     localparam int STAGE1_TAPS  = 20;
     localparam int STAGE2_TAPS  = 24;
-    localparam int STAGE3_TAPS  = 28;
+    localparam int STAGE3_TAPS  = 32;
     localparam int STAGE2_BASE  = STAGE1_TAPS;
     localparam int STAGE3_BASE  = STAGE1_TAPS + STAGE2_TAPS;
     localparam int DRIVE_CYCLES = 100;
     localparam int PIERCE_LEAD  = 10;
 
     // Tap polarity
-    // The coarse cells invert, so tap levels alternate. Tap j counts as reached when
-    // q[j] ^ j[0] ^ C1 is set in stage 1, q[j] ^ (n1 + j)[0] ^ C2 in stage 2 and q[j] ^ C3 in
-    // stage 3, where n1 and n2 are the taps handed on by stages 1 and 2. POL = (n1 + n2)[0] ^ CP
-    // closes the ring with an odd number of inversions. These follow the line's simulation.
-    localparam bit C1 = 1'b1;
-    localparam bit C2 = 1'b0;
+    // The delay cells do not invert, and stage 2 alone is read through inverting tap buffers.
+    // Tap j of stage s counts as reached when q[j] ^ Cs is set. The ring closes with one
+    // inversion whatever the codes, so POL is held low.
+    localparam bit C1 = 1'b0;
+    localparam bit C2 = 1'b1;
     localparam bit C3 = 1'b0;
-    localparam bit CP = 1'b1;
+    localparam bit CP = 1'b0;
 
     // Schedule
     // CLK_REF rising edges ignored before the first launch, while the TIA's baseline settles.
@@ -74,22 +73,19 @@ module sequencer (
     localparam int LAST_EDGE    = BLANK_EDGES + 9;
     localparam int EDGE_BITS    = $clog2(LAST_EDGE + 1);
 
-    localparam logic [27:0] ODD_TAPS  = 28'haaa_aaaa;
-    localparam logic [27:0] EVEN_TAPS = 28'h555_5555;
-
     // One-hot mark of the highest set tap
-    function automatic logic [27:0] highest(input logic [27:0] taps);
+    function automatic logic [31:0] highest(input logic [31:0] taps);
         logic above;
         above = 1'b0;
-        for (int i = 27; i >= 0; i--) begin
+        for (int i = 31; i >= 0; i--) begin
             highest[i] = taps[i] && !above;
             above      = above || taps[i];
         end
     endfunction
 
-    function automatic logic [4:0] encode(input logic [27:0] hot);
+    function automatic logic [4:0] encode(input logic [31:0] hot);
         encode = '0;
-        for (int i = 0; i < 28; i++)
+        for (int i = 0; i < 32; i++)
             if (hot[i])
                 encode = encode | 5'(i);
     endfunction
@@ -115,7 +111,6 @@ module sequencer (
     logic                   ring_closed;
     logic                   hold_set;
     logic                   past_stage1, past_stage2;
-    logic                   n1_odd;
     logic [STAGE1_TAPS-1:1] stage1_select;
     logic [STAGE2_TAPS-1:1] stage2_select;
     logic [STAGE3_TAPS-1:1] stage3_select;
@@ -133,25 +128,20 @@ module sequencer (
     logic [STAGE2_TAPS:0]   stage2_top;
     logic [STAGE3_TAPS-1:0] stage3_rise, stage3_fall, stage3_hot;
     logic [19:1]            mid_hot;
-    logic                   n1_next_odd, n2_odd;
     logic [4:0]             fall_code;
     logic [5:0]             stage3_sum;
     logic [4:0]             stage3_code;
     logic                   stage1_valid, stage2_valid, rise_ok, fall_ok, stage3_valid;
 
-    assign stage1_reached = q[STAGE1_TAPS-1:0] ^ ODD_TAPS[STAGE1_TAPS-1:0] ^ {STAGE1_TAPS{C1}};
-    assign stage2_reached = q[STAGE2_TAPS-1:0] ^ ODD_TAPS[STAGE2_TAPS-1:0] ^ {STAGE2_TAPS{n1_odd ^ C2}};
+    assign stage1_reached = q[STAGE1_TAPS-1:0] ^ {STAGE1_TAPS{C1}};
+    assign stage2_reached = q[STAGE2_TAPS-1:0] ^ {STAGE2_TAPS{C2}};
     assign stage3_reached = q ^ {STAGE3_TAPS{C3}};
 
     always_comb begin
-        stage1_top  = (STAGE1_TAPS + 1)'(highest(28'(stage1_reached)));
-        stage2_top  = (STAGE2_TAPS + 1)'(highest(28'(stage2_reached)));
+        stage1_top  = (STAGE1_TAPS + 1)'(highest(32'(stage1_reached)));
+        stage2_top  = (STAGE2_TAPS + 1)'(highest(32'(stage2_reached)));
         stage3_rise = highest(stage3_reached);
         stage3_fall = highest(~stage3_reached);
-
-        // n = top - 1 is odd when the top tap is even
-        n1_next_odd = |(stage1_top & (STAGE1_TAPS + 1)'(EVEN_TAPS));
-        n2_odd      = |(stage2_top & (STAGE2_TAPS + 1)'(EVEN_TAPS));
 
         for (int m = 1; m < 10; m++)
             mid_hot[m] = stage1_top[2*m+1] || stage1_top[2*m+2];
@@ -179,12 +169,10 @@ module sequencer (
             sample        <= 1'b0;
             fall          <= 1'b0;
             half          <= 1'b0;
-            pol           <= 1'b0;
             ring_closed   <= 1'b0;
             hold_set      <= 1'b0;
             past_stage1   <= 1'b0;
             past_stage2   <= 1'b0;
-            n1_odd        <= 1'b0;
             rise_code     <= '0;
             rise_valid    <= 1'b0;
             code_error    <= 1'b0;
@@ -225,7 +213,6 @@ module sequencer (
                         stage1_set    <= 1'b1;
                         mid_select    <= mid_hot;
                         mid_moved     <= !stage1_top[1] && !stage1_top[2];
-                        n1_odd        <= n1_next_odd;
                     end else begin
                         code_error <= 1'b1;
                     end
@@ -243,7 +230,6 @@ module sequencer (
                         stage2_select <= stage2_top[STAGE2_TAPS:2];
                         stage2_moved  <= !stage2_top[1];
                         stage2_set    <= 1'b1;
-                        pol           <= n1_odd ^ n2_odd ^ CP;
                     end else begin
                         code_error <= 1'b1;
                     end
@@ -330,6 +316,7 @@ module sequencer (
     assign tia_hold = hold_set && !done;
     assign tia_run  = done;
     assign ready    = done;
+    assign pol      = CP;
 
     // Sampler bank and launch path
     // The bank follows the stage being measured and stays on stage 3 through the ring. Both move
@@ -342,7 +329,7 @@ module sequencer (
 
     assign sel[STAGE2_BASE-1:0]           = {stage1_select, stage1_set && !stage1_moved};
     assign sel[STAGE3_BASE-1:STAGE2_BASE] = {stage2_select, stage2_set && !stage2_moved};
-    assign sel[71:STAGE3_BASE]            = {stage3_select, stage3_set && !stage3_moved};
+    assign sel[75:STAGE3_BASE]            = {stage3_select, stage3_set && !stage3_moved};
     assign mid                            = {mid_select, stage1_set && !mid_moved};
 
     // The line's mux legs are transmission gates, so each select also leaves inverted

@@ -13,17 +13,17 @@ proc range {prefix count} {
 }
 
 # port order of rtl/sequencer.sv
-set inputs [concat CLK_REF CLK_INJ START PD [range Q 28]]
+set inputs [concat CLK_REF CLK_INJ START PD [range Q 32]]
 set timed1 {BIAS_EN TIA_EN TIA_HOLD TIA_RUN LINE_EN GATE RING FALL HALF SAMPLE}
 set static1 [concat [range BANK 3] [range BANK_N 3] [range LAUNCH 3] [range LAUNCH_N 3] POL]
 set timed2 {DRV_EN STEP CLAMP PIERCE_EN LOADS PIERCE_HOLD READY}
-set static2 [concat [range SEL 72] [range MID 20] CODE_ERROR]
+set static2 [concat [range SEL 76] [range MID 20] CODE_ERROR]
 set outputs [concat $timed1 $static1 $timed2 $static2]
 
 # inverted selects, made in the connect modules from SEL and MID
-set inverted [concat [range SEL 72] [range MID 20]]
+set inverted [concat [range SEL 76] [range MID 20]]
 set timed [concat $timed1 $timed2]
-set pins [concat $timed1 $static1 $timed2 [range SEL 72] [range SEL_N 72] [range MID 20] [range MID_N 20] CODE_ERROR]
+set pins [concat $timed1 $static1 $timed2 [range SEL 76] [range SEL_N 76] [range MID 20] [range MID_N 20] CODE_ERROR]
 set ports [concat VDD VSS $inputs $pins]
 
 # SPICE continuation lines of at most about 100 characters
@@ -75,6 +75,8 @@ foreach name $inputs {
 append text \n [wrapped "Ain_bridge \[" $inputs] \n
 append text [wrapped "+ \] \[" [prefixed d_ $inputs]] " \] sequencer_adc\n"
 append text "\n* Logic\n"
+append text "* ivlng fills the wrapper's ports from these vectors in declaration order (din_0, din_1, then\n"
+append text "* dout_0 to dout_3), 32 bits to a port.\n"
 append text [wrapped "Alogic \[" [prefixed d_ $inputs]] \n
 append text [wrapped "+ \] \[" [prefixed d_ $outputs]] " \]\n+ sequencer_logic\n"
 append text "\n* Output bridges\n"

@@ -7,7 +7,8 @@ namespace eval measure {
     namespace export series_hz first_edge last_edge edges_after edge_number falls_after latched_errors
     namespace export stage3_pairs stage_periods drive_window injection_end ringing_zeros inject_cycles
     namespace export inject_window hold_edges shortest_pulse line_code_times line_rail_windows even_loops
-    namespace export high_low selected_tap top_tap
+    namespace export high_low selected_tap top_tap tap_times stage_position stage3_margin
+    namespace export print_stage3_margin
 }
 
 # Tcl's own test also takes nan, inf and hex, which never belong in a waveform.
@@ -437,10 +438,10 @@ proc measure::selected_tap {codes first count at level} {
     return [expr {[llength $found] == 1 ? [lindex $found 0] : -1}]
 }
 
-# Highest bank output Q0 to Q27 that reads the wanted bit, -1 for none
-proc measure::top_tap {codes at wanted level} {
+# Highest bank output Q0 to Q<count-1> that reads the wanted bit, -1 for none
+proc measure::top_tap {codes at wanted level {count 32}} {
     set top -1
-    for {set j 0} {$j < 28} {incr j} {
+    for {set j 0} {$j < $count} {incr j} {
         lassign [signal $codes Q$j] times values
         set bit [expr {[value_at $times $values $at] > $level}]
         if {$bit == $wanted} {
@@ -448,6 +449,110 @@ proc measure::top_tap {codes at wanted level} {
         }
     }
     return $top
+}
+
+# Stage-3 margin
+
+# First crossing of each tap after a time, in either direction, {} for a tap not reached
+proc measure::tap_times {data names level after} {
+    set found {}
+    foreach name $names {
+        lassign [signal $data $name] times values
+        set first {}
+        foreach edge {rising falling} {
+            set edges [crossings_between $times $values $level $edge $after]
+            if {[llength $edges] > 0 && ($first eq {} || [lindex $edges 0] < $first)} {
+                set first [lindex $edges 0]
+            }
+        }
+        lappend found $first
+    }
+    return $found
+}
+
+# Where the edge stood in a stage at a sample time, in elements from the first tap: the last
+# tap it had passed plus the part of the next element it had run. Also returns the mean
+# element over the taps reached in a row from the first.
+proc measure::stage_position {tap_times at} {
+    set reached {}
+    foreach time $tap_times {
+        if {$time eq {}} {
+            break
+        }
+        lappend reached $time
+    }
+    set count [llength $reached]
+    if {$count < 2} {
+        error "only $count taps reached in a row, 2 needed"
+    }
+    set element [expr {([lindex $reached end] - [lindex $reached 0]) / ($count - 1)}]
+    if {$at < [lindex $reached 0]} {
+        error "sample at $at before the first tap at [lindex $reached 0]"
+    }
+    set top 0
+    while {$top + 1 < $count && [lindex $reached [expr {$top + 1}]] <= $at} {
+        incr top
+    }
+    if {$top + 1 < $count} {
+        set next [expr {[lindex $reached [expr {$top + 1}]] - [lindex $reached $top]}]
+    } else {
+        set next $element
+    }
+    set position [expr {$top + ($at - [lindex $reached $top]) / $next}]
+    return [dict create position $position element $element]
+}
+
+# The stage-3 position moves by one stage-2 element as the residue runs through the stage-2
+# element it was sampled in, so each stage-3 sample can land anywhere in a window that wide in
+# fine elements, placed by the stage-2 sample's part element. The margin is the least distance,
+# in fine elements, from either sample's window to the codes the sequencer rejects (0 and the
+# top tap).
+proc measure::stage3_margin {stage2 rise fall taps} {
+    set part [expr {[dict get $stage2 position] - floor([dict get $stage2 position])}]
+    set fine [expr {([dict get $rise element] + [dict get $fall element]) / 2.0}]
+    set width [expr {[dict get $stage2 element] / $fine}]
+    set margin inf
+    set windows {}
+    foreach sample [list $rise $fall] {
+        set low [expr {[dict get $sample position] - $part * $width}]
+        set high [expr {$low + $width}]
+        lappend windows [list $low $high]
+        set margin [expr {min($margin, $low - 1.0, ($taps - 1) - $high)}]
+    }
+    return [dict create margin $margin width $width windows $windows]
+}
+
+# Reads stage2.dat, rise3.dat and fall3.dat from a run folder and prints the positions, the
+# window width and the margin. Returns the names of the files missing, and prints nothing then.
+proc measure::print_stage3_margin {folder level} {
+    set missing {}
+    foreach name {stage2 rise3 fall3} {
+        if {![file isfile [file join $folder $name.dat]]} {
+            lappend missing $name.dat
+        }
+    }
+    if {[llength $missing] > 0} {
+        return $missing
+    }
+    set samples {}
+    foreach name {stage2 rise3 fall3} first {20 44 44} count {24 32 32} {
+        set data [read_wrdata [file join $folder $name.dat]]
+        lassign [signal $data window_clock] times clock
+        set at [first_edge $times $clock $level rising]
+        set names {}
+        for {set j $first} {$j < $first + $count} {incr j} {
+            lappend names [expr {$name eq "stage2" ? "tapb$j" : "tap$j"}]
+        }
+        set from [lindex $times 0]
+        dict set samples $name [stage_position [tap_times $data $names $level $from] $at]
+    }
+    set result [stage3_margin [dict get $samples stage2] [dict get $samples rise3] [dict get $samples fall3] 32]
+    puts "stage2_position = [dict get $samples stage2 position]"
+    puts "stage3_rise_position = [dict get $samples rise3 position]"
+    puts "stage3_fall_position = [dict get $samples fall3 position]"
+    puts "stage3_window = [dict get $result width]"
+    puts "stage3_margin = [dict get $result margin]"
+    return {}
 }
 
 # Time average

@@ -10,14 +10,14 @@ set output $root/build/sequencer_cells.sp
 set ::env(TMPDIR) /tmp
 
 set ports [list VDD VSS clk_ref clk_inj start pd]
-for {set i 0} {$i < 28} {incr i} { lappend ports q$i }
+for {set i 0} {$i < 32} {incr i} { lappend ports q$i }
 lappend ports bias_en tia_en tia_hold tia_run line_en gate ring fall half sample
 foreach name {bank bank_n launch launch_n} {
     for {set i 0} {$i < 3} {incr i} { lappend ports $name$i }
 }
 lappend ports pol drv_en step clamp pierce_en loads pierce_hold ready
-for {set i 0} {$i < 72} {incr i} { lappend ports sel$i }
-for {set i 0} {$i < 72} {incr i} { lappend ports sel_n$i }
+for {set i 0} {$i < 76} {incr i} { lappend ports sel$i }
+for {set i 0} {$i < 76} {incr i} { lappend ports sel_n$i }
 for {set i 0} {$i < 20} {incr i} { lappend ports mid$i }
 for {set i 0} {$i < 20} {incr i} { lappend ports mid_n$i }
 lappend ports code_error

@@ -5,7 +5,7 @@
 
 module sequencer_reset_tb;
 
-    localparam int OUTPUT_BITS  = 215;
+    localparam int OUTPUT_BITS  = 223;
     localparam int HALF_PERIOD  = 50;
     localparam int POWER_UPS    = 40;
     localparam int SEED_FLOPS   = 1913;
@@ -16,12 +16,12 @@ module sequencer_reset_tb;
     logic        clk_inj;
     logic        start;
     logic        pd;
-    logic [27:0] q;
+    logic [31:0] q;
 
     wire         bias_en, tia_en, tia_hold, tia_run, line_en, gate, ring, fall, half, sample;
     wire         pol, drv_en, step, clamp, pierce_en, loads, pierce_hold, ready, code_error;
     wire  [2:0]  bank, bank_n, launch, launch_n;
-    wire  [71:0] sel, sel_n;
+    wire  [75:0] sel, sel_n;
     wire  [19:0] mid, mid_n;
 
     sequencer dut (
@@ -67,11 +67,11 @@ module sequencer_reset_tb;
                       tia_run, tia_hold, tia_en, bias_en};
 
     // Reset levels: CLAMP (bit 25), the inverted bank and launch selects (bits 13 to 15 and 19
-    // to 21) and the inverted tap selects (bits 102 to 173 and 194 to 213) high, everything else low
+    // to 21) and the inverted tap selects (bits 106 to 181 and 202 to 221) high, everything else low
     localparam logic [OUTPUT_BITS-1:0] RESET_LEVELS = OUTPUT_BITS'(1) << 25 | OUTPUT_BITS'(7) << 19
                                                       | OUTPUT_BITS'(7) << 13
-                                                      | {OUTPUT_BITS'({72{1'b1}})} << 102
-                                                      | {OUTPUT_BITS'({20{1'b1}})} << 194;
+                                                      | {OUTPUT_BITS'({76{1'b1}})} << 106
+                                                      | {OUTPUT_BITS'({20{1'b1}})} << 202;
 
     // Unknown bits
     logic [OUTPUT_BITS-1:0] unknown_seen = '0;
@@ -109,9 +109,9 @@ module sequencer_reset_tb;
         end
     endtask
 
-    function automatic logic [27:0] ones_through(input int top);
+    function automatic logic [31:0] ones_through(input int top);
         ones_through = '0;
-        for (int i = 0; i <= top && i < 28; i++)
+        for (int i = 0; i <= top && i < 32; i++)
             ones_through[i] = 1'b1;
     endfunction
 
@@ -139,7 +139,7 @@ module sequencer_reset_tb;
 
     // A short run with one valid code held on Q for every stage, except the falling sample
     task automatic start_run;
-        q = ones_through(12) ^ 28'haaa_aaaa;
+        q = ones_through(12);
         start = 1'b1;
         #20;
         start = 1'b0;
@@ -162,10 +162,9 @@ module sequencer_reset_tb;
         dut.hold_set      = 1'($random(seed));
         dut.past_stage1   = 1'($random(seed));
         dut.past_stage2   = 1'($random(seed));
-        dut.n1_odd        = 1'($random(seed));
         dut.stage1_select = 19'($random(seed));
         dut.stage2_select = 23'($random(seed));
-        dut.stage3_select = 27'($random(seed));
+        dut.stage3_select = 31'($random(seed));
         dut.mid_select    = 19'($random(seed));
         dut.stage1_moved  = 1'($random(seed));
         dut.stage2_moved  = 1'($random(seed));
@@ -178,7 +177,6 @@ module sequencer_reset_tb;
         dut.sample        = 1'($random(seed));
         dut.fall          = 1'($random(seed));
         dut.half          = 1'($random(seed));
-        dut.pol           = 1'($random(seed));
         dut.code_error    = 1'($random(seed));
         dut.injecting     = 1'($random(seed));
         dut.done          = 1'($random(seed));
@@ -199,7 +197,7 @@ module sequencer_reset_tb;
         clk_ref     = 1'b0;
         clk_inj     = 1'b0;
         start       = start_level;
-        q           = 28'($random(seed));
+        q           = 32'($random(seed));
         power_up_random();
         #100;
         expect_reset($sformatf("power-up %0d under PD", trial));
@@ -211,7 +209,7 @@ module sequencer_reset_tb;
         start = 1'b0;
         #100;
         repeat (8) begin
-            q = 28'($random(seed));
+            q = 32'($random(seed));
             clock_ref(2);
             clock_inj(1);
             expect_reset($sformatf("power-up %0d without START", trial));

@@ -12,7 +12,7 @@ module sequencer_tb;
 
     localparam int STAGE1_TAPS   = 20;
     localparam int STAGE2_TAPS   = 24;
-    localparam int STAGE3_TAPS   = 28;
+    localparam int STAGE3_TAPS   = 32;
     localparam int DRIVE_CYCLES  = 100;
     localparam int PIERCE_CYCLES = 90;
     localparam int BLANK_EDGES   = 4;
@@ -26,10 +26,9 @@ module sequencer_tb;
     localparam int ENABLE_CYCLES = 16;
 
     // Tap polarity, as in the sequencer
-    localparam bit C1 = 1'b1;
-    localparam bit C2 = 1'b0;
+    localparam bit C1 = 1'b0;
+    localparam bit C2 = 1'b1;
     localparam bit C3 = 1'b0;
-    localparam bit CP = 1'b1;
 
     // Every stimulus event lies on a 5 ns grid and every check 1 ns after an event, so a check
     // never shares a time step with an event.
@@ -42,13 +41,13 @@ module sequencer_tb;
     logic        clk_inj = 1'b0;
     logic        start   = 1'b0;
     logic        pd      = 1'b0;
-    logic [27:0] q       = '0;
+    logic [31:0] q       = '0;
 
     // Sequencer
     wire         bias_en, tia_en, tia_hold, tia_run, line_en, gate, ring, fall, half, sample;
     wire         pol, drv_en, step, clamp, pierce_en, loads, pierce_hold, ready, code_error;
     wire  [2:0]  bank, bank_n, launch, launch_n;
-    wire  [71:0] sel, sel_n;
+    wire  [75:0] sel, sel_n;
     wire  [19:0] mid, mid_n;
 
     sequencer dut (
@@ -105,48 +104,36 @@ module sequencer_tb;
         pick = low + int'({$random(seed)} % (high - low + 1));
     endfunction
 
-    function automatic logic [27:0] ones_through(input int top);
+    function automatic logic [31:0] ones_through(input int top);
         ones_through = '0;
-        for (int i = 0; i <= top && i < 28; i++)
+        for (int i = 0; i <= top && i < 32; i++)
             ones_through[i] = 1'b1;
-    endfunction
-
-    // Tap index handed on by stages 1 and 2, 0 after an invalid stage-1 code
-    function automatic int stage1_tap;
-        stage1_tap = stage1_top >= 1 ? stage1_top - 1 : 0;
-    endfunction
-
-    // Sampler inversion along a coarse stage, odd taps inverted unless flipped
-    function automatic logic [27:0] alternate(input bit flip);
-        for (int j = 0; j < 28; j++)
-            alternate[j] = j[0] ^ flip;
     endfunction
 
     // Sampler bank
     // The bank samples the stage that BANK selects. Stage 1 catches the launched pulse with its
-    // trailing edge, which leaves a run of reached taps that ends at the highest one. The coarse
-    // cells invert, so tap levels alternate, and samplers past the end of a stage read anything.
-    // Stage 3 is sampled again on the falling edge of CLK_REF while FALL is high, and the bank is
-    // held at 0 while the line is off.
-    logic [27:0] junk;
+    // trailing edge, which leaves a run of reached taps that ends at the highest one. Stage 2 is
+    // read inverted, and samplers past the end of a stage read anything. Stage 3 is sampled again
+    // on the falling edge of CLK_REF while FALL is high, and the bank is held at 0 while the line
+    // is off.
+    logic [31:0] junk;
 
     always @(posedge clk_ref) begin
-        junk = 28'($random(seed));
+        junk = 32'($random(seed));
         if (sample === 1'b1 && fall === 1'b0)
             case (bank)
-                3'b001: q <= #0.3 {junk[27:20], 20'(ones_through(stage1_top)
-                                                    & ~ones_through(stage1_top - stage1_length))}
-                                  ^ alternate(C1);
-                3'b010: q <= #0.3 {junk[27:24], 24'(ones_through(stage2_top))}
-                                  ^ alternate(C2 ^ stage1_tap() % 2);
-                3'b100: q <= #0.3 ones_through(rise_top) ^ {28{C3}};
+                3'b001: q <= #0.3 {junk[31:20], 20'(ones_through(stage1_top)
+                                                    & ~ones_through(stage1_top - stage1_length))
+                                                ^ {20{C1}}};
+                3'b010: q <= #0.3 {junk[31:24], 24'(ones_through(stage2_top)) ^ {24{C2}}};
+                3'b100: q <= #0.3 ones_through(rise_top) ^ {32{C3}};
                 default: q <= #0.3 'x;
             endcase
     end
 
     always @(negedge clk_ref)
         if (sample === 1'b1 && fall === 1'b1)
-            q <= #0.3 bank === 3'b100 ? ~ones_through(fall_top) ^ {28{C3}} : 'x;
+            q <= #0.3 bank === 3'b100 ? ~ones_through(fall_top) ^ {32{C3}} : 'x;
 
     always @(line_en)
         if (line_en !== 1'b1)
@@ -176,7 +163,7 @@ module sequencer_tb;
             ref_drives++;
 
     // Checks
-    task automatic check_value(input string name, input logic [71:0] got, input logic [71:0] want);
+    task automatic check_value(input string name, input logic [75:0] got, input logic [75:0] want);
         checks++;
         if (got !== want) begin
             failures++;
@@ -189,10 +176,9 @@ module sequencer_tb;
     task automatic check_outputs;
         int          sum, tap3, schedule;
         bit          done, driving, valid1, valid2, valid3, decoded1, decoded2, decoded3;
-        logic [71:0] sel_want;
+        logic [75:0] sel_want;
         logic [19:0] mid_want;
         logic [2:0]  bank_want, launch_want;
-        bit          pol_want;
 
         schedule = ref_edges - BLANK_EDGES;
         done     = ref_drives > DRIVE_CYCLES;
@@ -220,7 +206,6 @@ module sequencer_tb;
         else
             bank_want = 3'b100;
         launch_want = ref_edges >= CLOSE_EDGE ? 3'b000 : bank_want;
-        pol_want    = decoded2 && ((stage1_tap() + stage2_top - 1) % 2 == 1) != CP;
 
         sel_want = '0;
         mid_want = '0;
@@ -249,14 +234,14 @@ module sequencer_tb;
         check_value("bank_n",      bank_n,      3'(~bank_want));
         check_value("launch",      launch,      launch_want);
         check_value("launch_n",    launch_n,    3'(~launch_want));
-        check_value("pol",         pol,         pol_want);
+        check_value("pol",         pol,         1'b0);
 
         check_value("sel stage 1", sel[19:0],   sel_want[19:0]);
         check_value("sel stage 2", sel[43:20],  sel_want[43:20]);
-        check_value("sel stage 3", sel[71:44],  sel_want[71:44]);
+        check_value("sel stage 3", sel[75:44],  sel_want[75:44]);
         check_value("mid",         mid,         mid_want);
         check_value("sel_n",       sel_n,       ~sel_want);
-        check_value("mid_n",       mid_n,       72'(20'(~mid_want)));
+        check_value("mid_n",       mid_n,       76'(20'(~mid_want)));
         check_value("half",        half,        decoded3 && sum % 2 == 0);
         check_value("code_error",  code_error,
                     (ref_edges >= DECODE1_EDGE && !valid1) || (ref_edges >= DECODE2_EDGE && !valid2)
@@ -560,14 +545,14 @@ module sequencer_tb;
 
         // Edge codes
         run_codes("lowest taps",              1,  1,  1,  1);
-        run_codes("top taps",                19, 23, 26, 26);
+        run_codes("top taps",                19, 23, 30, 30);
         run_codes("stage 3 sum odd",         12,  9, 10, 11);
         run_codes("stage 3 sum even",        12,  9, 12, 12);
-        run_codes("stage 3 sum odd at top",  12,  9, 26, 25);
+        run_codes("stage 3 sum odd at top",  12,  9, 30, 29);
         run_codes("stage 3 sum odd at 3",    12,  9,  1,  2);
-        run_codes("stage 3 rise far below",  12,  9,  2, 26);
+        run_codes("stage 3 rise far below",  12,  9,  2, 30);
 
-        // Tap parity of stages 1 and 2
+        // Taps n1 and n2 handed on by stages 1 and 2 of either parity, which leave POL low
         run_codes("n1 odd, n2 odd",          12, 10, 14, 15);
         run_codes("n1 odd, n2 even",         12,  9, 14, 15);
         run_codes("n1 even, n2 odd",         13, 10, 14, 15);
@@ -596,9 +581,9 @@ module sequencer_tb;
         run_codes("every stage empty",       -1, -1, -1, -1);
 
         // Saturated stage-3 codes
-        run_codes("rise at the top",         12,  9, 27, 15);
-        run_codes("fall at the top",         12,  9, 14, 27);
-        run_codes("both at the top",         12,  9, 27, 27);
+        run_codes("rise at the top",         12,  9, 31, 15);
+        run_codes("fall at the top",         12,  9, 14, 31);
+        run_codes("both at the top",         12,  9, 31, 31);
         run_codes("stage 1 empty, stage 2 odd", -1, 10, 14, 15);
 
         // START while PD is high

@@ -80,15 +80,15 @@ proc line_run {name ring_period error_level taps} {
     }
     write_run [file join $folder line.dat] {v(clk_inj) v(out) v(ring) v(code_error) v(clk_ref) v(vdd_line) v(start) v(drv_en)} $columns
 
-    # Select lines SEL0 to SEL71 from 1 us to the end, and bank outputs Q0 to Q27 that read
-    # Q0 to Q11 high up to 1.2 us, between edges 11 and 12, and Q21 to Q27 high after
+    # Select lines SEL0 to SEL75 from 1 us to the end, and bank outputs Q0 to Q31 that read
+    # Q0 to Q11 high up to 1.2 us, between edges 11 and 12, and Q21 to Q31 high after
     set names {}
     set columns [list {1e-6 1.2e-6 1.2001e-6 1.8e-6}]
-    for {set j 0} {$j < 72} {incr j} {
+    for {set j 0} {$j < 76} {incr j} {
         lappend names v(sel$j)
         lappend columns [expr {$j in $taps ? [lrepeat 4 $vdd] : {0 0 0 0}}]
     }
-    for {set j 0} {$j < 28} {incr j} {
+    for {set j 0} {$j < 32} {incr j} {
         lappend names v(q$j)
         lappend columns [list [expr {$j < 12 ? $vdd : 0}] [expr {$j < 12 ? $vdd : 0}] \
             [expr {$j > 20 ? $vdd : 0}] [expr {$j > 20 ? $vdd : 0}]]

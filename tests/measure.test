@@ -622,14 +622,38 @@ test line-taps {one high select line gives its tap, none or two give -1, and the
         lappend names time v($name)
         lappend columns {0 1e-6} [list $value $value]
     }
-    for {set j 4} {$j < 28} {incr j} {
+    for {set j 4} {$j < 32} {incr j} {
         lappend names time v(q$j)
         lappend columns {0 1e-6} {0 0}
     }
     set codes [dict create path codes names $names columns $columns]
     list [measure::selected_tap $codes 0 3 1e-6 0.6] [measure::selected_tap $codes 0 1 1e-6 0.6] \
         [measure::selected_tap $codes 2 3 1e-6 0.6] [measure::top_tap $codes 0.5e-6 1 0.6] [measure::top_tap $codes 0.5e-6 0 0.6]
-} -result {1 -1 -1 3 27}
+} -result {1 -1 -1 3 31}
+
+test stage-position {the last tap passed plus the part of the next element, and the mean element} -body {
+    set columns {}
+    set names {}
+    set tap_grid [time_grid 0.01e-9 20e-9]
+    foreach j {0 1 2 3} {
+        lappend names time v(tap$j)
+        lappend columns $tap_grid [square_wave $tap_grid [list [expr {2e-9 + $j * 1e-9}]] {}]
+    }
+    set data [dict create path taps names $names columns $columns]
+    set reached [measure::tap_times $data {tap0 tap1 tap2 tap3} 0.6 0]
+    set result [measure::stage_position $reached 3.75e-9]
+    list [format %.3f [dict get $result position]] [format %.3f [expr {[dict get $result element] * 1e9}]] \
+        [catch {measure::stage_position [list [lindex $reached 0] {} {}] 3e-9} message] $message
+} -result {1.750 1.000 1 {only 1 taps reached in a row, 2 needed}}
+
+test stage3-margin {each sample's window spans one stage-2 element, placed by the stage-2 part element} -body {
+    set stage2 [dict create position 7.25 element 1e-9]
+    set rise [dict create position 12.5 element 100e-12]
+    set fall [dict create position 14.0 element 100e-12]
+    set result [measure::stage3_margin $stage2 $rise $fall 32]
+    list [format %.2f [dict get $result width]] [format %.2f [dict get $result margin]] \
+        [lmap window [dict get $result windows] {lmap edge $window {format %.2f $edge}}]
+} -result {10.00 9.00 {{10.00 20.00} {11.50 21.50}}}
 
 # Post scripts on synthetic runs
 

@@ -75,31 +75,31 @@ test model-ringing {ringing after the step is vstep times sqrt(Cm/Lm)} -body {
     set result
 } -result {1 1 1}
 
-# Line codes worked by hand for a period of 99.940 ns and a 1 ns launch path.
-# Stage 1, launched rising over 8.0 / 8.2 ns elements: 98.94 ns reaches 12 elements (97.2 ns)
-# but not 13 (105.2 ns), so k1 = 11.
-# Stage 2, launched falling: stage 1 takes 6 x 8.2 + 5 x 8.0 = 89.2 ns, leaving 9.74 ns. The
-# edge enters stage 2 rising after 11 inversions and reaches 9 elements of 1.0 / 1.04 ns
-# (9.16 ns) but not 10 (10.2 ns), so k2 = 8.
-# Stage 3, rising: 1 + 89.0 + 8.16 = 98.16 ns leaves 1.780 ns, 17 elements of 100 ps.
-# Stage 3, falling: 1 + 89.2 + 8.16 = 98.36 ns leaves 1.580 ns, 19 elements of 80 ps.
-# The ring carries 18.5 fine elements: loops of 100.01 and 99.84 ns, mean 99.925 ns.
-set model_line {+d1_rise=8e-9 +d1_fall=8.2e-9 +d2_rise=1e-9 +d2_fall=1.04e-9 +d3_rise=100e-12 +d3_fall=80e-12
+# Line codes worked by hand for a period of 99.940 ns and a 1 ns launch path. The launches on
+# rising CLK_REF edges run falling through the line.
+# Stage 1 over 8.18 ns falling elements: 98.94 ns reaches 12 elements (98.16 ns) but not 13
+# (106.34 ns), so k1 = 11.
+# Stage 2: stage 1 takes 11 x 8.18 = 89.98 ns, leaving 8.96 ns, which reaches 8 falling
+# elements of 1.02 ns (8.16 ns) but not 9 (9.18 ns), so k2 = 7.
+# Stage 3, rising sample: 1 + 89.98 + 7.14 = 98.12 ns leaves 1.82 ns, 20 elements of 90 ps.
+# Stage 3, falling sample: 1 + 90.2 + 7.0 = 98.2 ns leaves 1.74 ns, 17 elements of 100 ps.
+# The ring carries 19 fine elements: loops of 99.83 and 100.10 ns, mean 99.965 ns.
+set model_line {+d1_rise=8.2e-9 +d1_fall=8.18e-9 +d2_rise=1e-9 +d2_fall=1.02e-9 +d3_rise=100e-12 +d3_fall=90e-12
     +t_launch=1e-9 +noiseless=1 +max_cycles=120}
 
 test model-codes {stage codes and ring period for chosen element delays} -body {
     set figures [model::run {*}$model_line]
-    set expected [expr {(99.925e-9 / $model_period - 1) * 1e6}]
+    set expected [expr {(99.965e-9 / $model_period - 1) * 1e6}]
     list [dict get $figures k1] [dict get $figures k2] [dict get $figures c3_rise] [dict get $figures c3_fall] \
         [dict get $figures code_error] [expr {abs([dict get $figures inj_error_ppm] - $expected) < 0.5}]
-} -result {11 8 17 19 0 1}
+} -result {11 7 20 17 0 1}
 
 test model-code-error {a saturated stage-3 code or an empty stage 1 raises code_error and stops} -body {
     lassign [model::run_all [list [list {*}$model_line +d3_rise=50e-12 +d3_fall=50e-12] \
         [list {*}$model_line +t_launch=95e-9]]] saturated empty
     list [dict get $saturated c3_rise] [dict get $saturated code_error] [dict exists $saturated inj_error_ppm] \
         [dict get $saturated startup_cycles] [dict get $empty code_error] [dict get $empty startup_cycles]
-} -result {27 1 0 -1 1 -1}
+} -result {31 1 0 -1 1 -1}
 
 test model-startup-trend {start-up takes longer as the injection error grows either way} -body {
     set errors {-5800 -2000 0 2000 5800}

@@ -11,7 +11,7 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
   XI ---+------- tia: core -> gain stage -> squarer --CLK_REF--+     |
         |                                          CLK_OUT <---+     |
         |   delay_line: 3 stages, sampler bank, muxes, ring, XOR     |
-        |             ^ CLK_REF            | Q[27:0]   | CLK_INJ     |
+        |             ^ CLK_REF            | Q[31:0]   | CLK_INJ     |
         |             |          sequencer (SystemVerilog)           |
         |             |           decoders, switch control, timer    |
   XI,XO +--- injection_driver (on VDRV): antiphase drive, step, clamp|

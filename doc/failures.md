@@ -8,7 +8,7 @@ Each note gives what failed, why, and what we changed. The TIA's own notes are i
 
 **A chain of starved inverters did not track the corners.** With slow input ramps the element delay depended on where the next inverter started to conduct, not only on C V / I. Each half of `delay_cell` is a starved inverter that charges a cap_cmim ramp, followed by a plain inverter that restores the edge.
 
-**Both ramps of the first cell ran the same way.** A rising input was timed on the N starving device twice and a falling one on the P device twice, so the loop's rising and falling delays differed by 1.4 ns at typical in the first whole-circuit run. The cell now has an inverter between its halves, so every edge ramps once on an N device and once on a P device. The cell inverts, so tap levels alternate and the sequencer decodes each stage with its parity.
+**Both ramps of the first cell ran the same way.** A rising input was timed on the N starving device twice and a falling one on the P device twice, so the loop's rising and falling delays differed by 1.4 ns at typical in the first whole-circuit run. The cell now has an inverter between its halves, so every edge ramps once on an N device and once on a P device. An output inverter makes the cell non-inverting (Stage-3 range below).
 
 **One starving pair for both halves fed the idle ramp.** With the halves ramping opposite ways, the idle ramp hangs on the active starving node through its own inverter, and takes charge from the ramp being timed. In the chain bench (2026-12-21) the stage-1 element came out at 3.4 ns instead of about 8 ns, with a 4% rising-falling difference per cell and a 3.4:1 spread from slow to fast. Each half now has its own pair, drawn at twice the unit's length and width for matching. The spread is 1.4:1 and the rising-falling difference under 1% per stage-1 cell.
 
@@ -48,11 +48,13 @@ The scratch bench also showed that each line pair reaches its bias lines through
 
 A buffer between each tap and its leg and bank switch loads every tap alike, and a copy of it in front of each replica's leg drives the replica like the real leg. Two inverters a tap were tried with the ten bias-line gates and the committed launch (runs pc-typ and pc-slow, 2026-12-21). The stage-3 codes moved from 26 and 22 to 9 and 12 at typ, and the ring's rising and falling loop delays came within 6 ppm of each other there. The injection error was +982 ppm at typ and -8,497 ppm at slow, where the activity difference remains. The buffers cost 288 MOS instances, which brings the line to 1,866 against the plan's 1,250. They are not kept yet: the whole circuit has not run with them. With the one-edge launch as well, the line at fast decoded with stage-3 codes 22 and 23 and gave +458 ppm (run pbc-fast, 2026-12-21; 1,914 MOS instances in the line), where the launch alone had saturated stage 3. That combination is the next candidate; it has not run at typ or slow, nor in the whole circuit.
 
-**Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in27.
+Stage 2's taps now have one inverting buffer each, with a copy in the stage-2 hand-off replica (Stage-3 range below). Stages 1 and 3 still drive their legs and switches directly.
+
+**Internal nodes named like ports were shorted.** SPICE names are case-insensitive, so the line's internal nodes launch1, launch2 and bank0 to bank2 were the same nets as its ports LAUNCH1, LAUNCH2 and BANK0 to BANK2. The first line run (typ, 2026-12-21) decoded stage 1 at its top tap and raised code_error. The nodes are now path1 to path3 and sample_in0 to sample_in31.
 
 **The launch path switched under the launch.** The sampler bank and the launch path first moved on when a stage was decoded, which is the same CLK_REF edge that launches the next stage. The line's input would have changed a few ns after the launch edge had been sent through the old path. Both now move at the sample edge of the stage before, a cycle ahead of the next launch.
 
-**ngspice would not load a d_cosim model with 215 outputs.** With the inverted tap selects added as sequencer outputs, split into seven ports of at most 32 bits, ngspice stopped while reading the circuit with "realloc: can't allocate -2147483648 bytes", at every corner, after a first run at typical had gone through. The d_cosim model now keeps its 123 outputs in four ports, and the connect modules make SEL_N and MID_N from SEL and MID with XSPICE inverters, which cost no transistors. The RTL and the synthesised gates still drive both polarities.
+**ngspice would not load a d_cosim model with 215 outputs.** With the inverted tap selects added as sequencer outputs, split into seven ports of at most 32 bits, ngspice stopped while reading the circuit with "realloc: can't allocate -2147483648 bytes", at every corner, after a first run at typical had gone through. The d_cosim model now keeps its outputs (127 since the 32-tap stage 3) in four ports, and the connect modules make SEL_N and MID_N from SEL and MID with XSPICE inverters, which cost no transistors. The RTL and the synthesised gates still drive both polarities.
 
 **ngspice found no operating point with ten parallel bias-line gates.** The widened bias-line switches were first written as ten unit gates in parallel (m=10). The half_step bench, which computes an operating point with the mirror enabled, then failed at slow with "Transient op failed, timestep too small" after gmin and source stepping had failed, in the clean-clone run of commit 04d9866 (2026-12-21). The same width as one 10u/20u gate, or as four units, converges. The gates are now one wide device each. The line and calibration figures in the README and the pending list that name the tg and tgcal runs were made with the ten parallel units.
 
@@ -65,6 +67,22 @@ A buffer between each tap and its leg and bank switch loads every tap alike, and
 ## Stage-3 hand-off
 
 **Stage 3 read codes near its bottom.** In the first cut the stage-2 flops sampled their taps directly, while the edge reached stage 3 only after the stage-2 mux and two inverters, so stage 3 saw about half a nanosecond less than stage 2 had measured (rising code 4 at typical, code_error at slow). Each stage is now measured through its own launch path, which holds replicas of the hand-offs that follow it: stage 1 through replicas of both hand-offs, stage 2 through the stage-2 hand-off, stage 3 through the ring closure alone.
+
+## Stage-3 range
+
+**Stage 3 ran out of range at ff, 1.32 V, -40 C.** At that crossing (bcs passives, IREF 10 uA x 1.1, VDRV 0.76 V x 1.03) the whole circuit decoded stages 1 and 2 (taps 11 and 13), but the rising stage-3 sample had reached all 28 samplers. The rising code sat at the top, which the sequencer rejects, code_error rose at the ring's closure and DRV_EN never rose, so nothing drove the crystal. The line bench failed at the same crossing, with stage-3 tops of 25 and 27 (run lc-old-ff_high_cold, `make line-crossings` on commit a838d54). The inverting cells were the cause. An edge changed polarity at every element, so the rising and falling loops timed different mixes of rise and fall delays, and the two stage-3 codes sat far apart (26 and 13 at the fast corner in the calibration bench, clean-clone CI run of a838d54). That split took about half of stage 3. What was left was narrower than the window in which the residue can fall, one stage-2 element wide, and the window moves with supply, temperature and IREF.
+
+We changed the line as follows:
+- **Non-inverting cells.** `delay_cell` has an output inverter after its second restoring inverter, so each ramp is driven by a minimum inverter and a rising and a falling edge take the same path through every tap. In the chain bench at typ the stage-1 element is 7.99 / 8.01 ns rising / falling and the stage-2 element 950 / 956 ps, against 7.88 / 8.14 ns and 924 / 967 ps before (run chain-typ, 2026-12-23, against the README figures of the CI run of 3460f76).
+- **32 fine taps.** Stage 3 spans 3.32 / 3.52 / 2.83 stage-2 elements at typ / slow / fast (runs chain-typ, chain-slow and chain-fast), against 2.94 / 3.16 / 2.53 with 28.
+- **Stage-2 tap buffers.** Stage 2 is read through one inverting buffer a tap, so its mux leg and bank switch load no element, and a copy of the buffer sits in the stage-2 hand-off replica.
+- **One more fine element in the stage-3 launch replica.** A half element held off moves the stage-3 codes up by one from the bottom of the stage.
+- **POL held low.** The ring closes with one inversion whatever the codes, so the sequencer reads every tap of a stage alike (stage 2 inverted) and holds POL low.
+- **The line's input is held low while the line is off**, so every cell rests at a known level, and only the first ten stage-1 taps have a midpoint leg, because the midpoint is half the stage-1 code.
+
+The line has 1,773 MOS instances (1,566 before) and the macro 2,056 with its bench fixtures. The line bench decodes at ff, 1.32 V, -40 C with stage-3 tops 18 and 13, an injection error of -1,618 ppm and injection enabled 12.54 cycles after START (run lc-ff_high_cold). At typ it gives tops 13 and 14, +254 ppm and 12.54 cycles (run line-typ). Both runs had the line pairs' hold-off devices at 10u (next note), which act only while EN is low. The benches now print `stage3_margin`, the distance in fine elements from each stage-3 sample's window to the codes the sequencer rejects. The window is one stage-2 element wide and is placed by where the stage-2 sample fell inside its element, so the figure covers the residue window and the rise-fall split of that run. `line_stage3_margin` in `benches/line-crossings.toml` and `calibration_stage3_margin` in the sign-off hold it to at least 2 codes. The line-crossings configuration also runs four corners with a tenth less or more IREF than their process corner's tolerance. The figures of every crossing are in the line crossings record.
+
+**Wider hold-off devices on the bias lines stopped an operating point.** The line pairs' devices that hold VBN at the rail and VBP at VSS while EN is low were tried at 10u in place of 1u, so that the lines would follow the rail faster at power-up. The half_step bench, which computes an operating point with the mirror enabled, then failed at slow with "Transient op failed, timestep too small" (run hs-slow, 2026-12-23), and with 1u it converges and meets its row (run hs-slow-1u). They stay at 1u.
 
 ## TIA hold
 
@@ -88,7 +106,7 @@ A buffer between each tap and its leg and bank switch loads every tap alike, and
 
 ## Simulation cost
 
-**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above). The thirty mismatch samples were put into the sign-off configuration (commit fa0bf54). signoff runs the rows in the order of the specification's file, whose mismatch row comes before the project's calibration rows, so a clean-clone run did the thirty samples first, eight at a time, at 13 to 22 min each. It was stopped after them at 74 min, with the three calibration runs of 47 to 59 min still to come, which would have taken it to about two hours. The line bench went back to `benches/long-runs.toml`, and its samples are recorded in the line mismatch record. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 72 cells adds time steps.
+**The whole-circuit bench does not fit CI.** The first cut had 2,864 MOS instances in the whole-circuit run and took 2 h 26 min at typical for START to the end of injection. Device evaluation takes most of the CPU, at 7 to 13 us per instance and Newton iteration on this machine, the more the busier the machine; d_cosim and its bridges cost nothing measurable. The reworked line, the sampler bank and the connect modules bring the macro to 1,848 instances, but the line bench still spent 33.6 min of CPU on 1.8 us at fast (91,906 iterations, 2026-12-21), and the calibration runs of the CI run of ae9d0f7 took 47.5 to 58.6 min on 2.8 us. That puts the whole 12.2 us at three and a half to four hours, so `top` stays in `benches/long-runs.toml` and CI runs `calibration`. At a 200 ps step a line sample took 13 to 16 min with four other runs beside it (see Time step control above). The thirty mismatch samples were put into the sign-off configuration (commit fa0bf54). signoff runs the rows in the order of the specification's file, whose mismatch row comes before the project's calibration rows, so a clean-clone run did the thirty samples first, eight at a time, at 13 to 22 min each. It was stopped after them at 74 min, with the three calibration runs of 47 to 59 min still to come, which would have taken it to about two hours. The line bench went back to `benches/long-runs.toml`, and its samples are recorded in the line mismatch record. The levers left are fewer devices in the line (its sampler bank and switches alone are 424 instances) and cells past the selected taps that stop toggling, since every edge through the 76 cells adds time steps.
 
 ## Crystal pins and rails
 
