@@ -78,12 +78,13 @@ proc figures_of {path} {
     return $found
 }
 
-# One bench deck in its own folder, with signoff's header and netlist; a failed run, an
-# ngspice error or a missing figure stops the whole bench.
-proc run_bench {name deck wanted {post {}}} {
-    global env work stdcells
+# One bench deck in its own folder, with signoff's header and netlist, started in the
+# background so that the block benches of a corner run side by side
+proc start_bench {name deck} {
+    global env work stdcells started
     set folder [file join $work $name]
     file mkdir $folder
+    file delete -force [file join $folder status]
 
     set cells [read_text $env(SIGNOFF_NETLIST)]
     set body [inline $deck]
@@ -97,11 +98,30 @@ proc run_bench {name deck wanted {post {}}} {
     lappend parts $body
     write_text [file join $folder run.sp] [join $parts \n]\n
 
-    set started [clock milliseconds]
-    set failed [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    dict set started $name [clock milliseconds]
+    lappend ::running {*}[exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > status.part && mv status.part status" &]
+}
+
+# On any failure the benches still running are stopped with the bench
+proc stop_benches {} {
+    foreach pid $::running {
+        catch {exec pkill -P $pid}
+        catch {exec kill $pid}
+    }
+}
+
+# Waits for a bench started above; a failed run, an ngspice error or a missing figure stops
+# the whole bench.
+proc finish_bench {name wanted {post {}}} {
+    global work started
+    set folder [file join $work $name]
+    while {![file isfile [file join $folder status]]} {
+        after 2000
+    }
+    set code [string trim [read_text [file join $folder status]]]
     set log [read_text [file join $folder run.log]]
-    if {$failed} {
-        error "$name: ngspice failed: $message"
+    if {$code ne "0"} {
+        error "$name: ngspice exited with $code, see [file join $folder run.log]"
     }
     foreach pattern {{(?n)^Error} {simulation\(s\) aborted} {Timestep too small} {(?n)^\s*Error:}} {
         if {[regexp $pattern $log]} {
@@ -119,7 +139,7 @@ proc run_bench {name deck wanted {post {}}} {
             error "$name: no figure $figure in its log"
         }
     }
-    puts [format "bench_%s_seconds = %.1f" $name [expr {([clock milliseconds] - $started) / 1e3}]]
+    puts [format "bench_%s_seconds = %.1f" $name [expr {([clock milliseconds] - [dict get $started $name]) / 1e3}]]
     return $found
 }
 
@@ -145,18 +165,32 @@ proc tia_delay {folder} {
     return [expr {$sum / [llength $edges]}]
 }
 
-# Block benches, shortest first
+# Block benches, all started at once, the two longest first
 
-set tia [run_bench tia_noise benches/tia_noise.sp {jitter_ps vm_v idd_ma}]
-set chain [run_bench chain benches/delay_chain.sp {d1_rise_ns d1_fall_ns d2_rise_ps d2_fall_ps d3_rise_ps d3_fall_ps}]
-set step [run_bench tia_step benches/tia_step.sp {hold_ns} {benches/tia_step_post.tcl}]
-set driver [run_bench driver benches/driver.sp {vdrv_level rdrv_rise_ohm rdrv_fall_ohm im_end_ua}]
-set pierce [run_bench pierce benches/pierce.sp {
-    im_ss_ua rneg_0p3 rneg_0p6 rneg_1p0 rneg_1p5
-    rneg_start_0p3 rneg_start_0p6 rneg_start_1p0 rneg_start_1p5
-    trip_frac tau_filter_us tau_bias_us i_run_ua i_start_ua}]
-set line [run_bench line benches/line.sp {
-    decoded stage1_tap stage2_tap stage3_rise_top stage3_fall_top idd_line_ua} {benches/line_post.tcl}]
+set started [dict create]
+set running {}
+start_bench line benches/line.sp
+start_bench pierce benches/pierce.sp
+start_bench tia_noise benches/tia_noise.sp
+start_bench chain benches/delay_chain.sp
+start_bench tia_step benches/tia_step.sp
+start_bench driver benches/driver.sp
+
+if {[catch {
+    set tia [finish_bench tia_noise {jitter_ps vm_v idd_ma}]
+    set chain [finish_bench chain {d1_rise_ns d1_fall_ns d2_rise_ps d2_fall_ps d3_rise_ps d3_fall_ps}]
+    set step [finish_bench tia_step {hold_ns} {benches/tia_step_post.tcl}]
+    set driver [finish_bench driver {vdrv_level rdrv_rise_ohm rdrv_fall_ohm im_end_ua}]
+    set pierce [finish_bench pierce {
+        im_ss_ua rneg_0p3 rneg_0p6 rneg_1p0 rneg_1p5
+        rneg_start_0p3 rneg_start_0p6 rneg_start_1p0 rneg_start_1p5
+        trip_frac tau_filter_us tau_bias_us i_run_ua i_start_ua}]
+    set line [finish_bench line {
+        decoded stage1_tap stage2_tap stage3_rise_top stage3_fall_top idd_line_ua} {benches/line_post.tcl}]
+} message options]} {
+    stop_benches
+    error $message [dict get $options -errorinfo]
+}
 
 if {[dict get $line decoded] != 1 || ![dict exists $line inj_error_ppm]} {
     error "line: the transistor line did not decode, so the model has nothing to agree with"

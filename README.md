@@ -84,7 +84,7 @@ make test    # Tcl measurement and model tests, ending with 'N passed, N failed'
 make model   # block benches at typical, then the real-number model (CORNER=slow or fast)
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make model` runs the model bench at one corner (`CORNER=typ`, `slow` or `fast`): the block benches and the delay line on transistors, then the real-number model in Icarus (doc/model.md). `make xtal-sweep` runs the model over the injection error and the crystal's motional parameters from the parameters of the last typical model run, `make pierce-settle` runs the Pierce core with the crystal until its envelope settles, and `make plots` draws the datasheet's plots with gnuplot. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make line-crossings` runs the delay line with the sequencer at every crossing of supply and temperature with each process, and at four of them with a tenth more or less IREF (`benches/line-crossings.toml`, line crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make model` runs the model bench at one corner (`CORNER=typ`, `slow` or `fast`): the block benches and the delay line on transistors, then the real-number model in Icarus (doc/model.md). `make xtal-sweep` runs the model over the injection error and the crystal's motional parameters from the parameters of the last typical model run, `make pierce-settle` runs the Pierce core with the crystal until its envelope settles, and `make plots` draws the datasheet's plots with gnuplot. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Pins
 
