@@ -188,8 +188,8 @@ plainly that none does yet.
      - Each stage is measured through its own launch path, which holds
        replicas of the hand-offs after it.
      - ``calibration`` through ``decoded`` at every corner (met at typ, slow
-       and fast, 2026-12-21); ``line`` prints every stage code. At slow the
-       ring still runs 744 ps longer than the latched loop delay (H1,
+       and fast, 2026-12-21); ``line`` prints every stage code. At fast the
+       ring still runs 146 ps longer than the latched loop delay (H1,
        signoff/pending).
    * - F3
      - Stage 2 spans only 2.15 stage-1 elements at fast.
@@ -293,8 +293,9 @@ plainly that none does yet.
        tap as well, the line decoded at fast with +458 ppm (failure notes,
        Delay line and sequencer).
      - ``calibration`` through ``inj_vs_latched_ps`` and ``inj_error_ppm``,
-       and ``line`` through ``inj_error_ppm`` (make mc); calibration_error and
-       ring_against_latch stand in signoff/pending.
+       and ``line`` through ``inj_error_ppm`` (make mc); with the 32-tap line
+       calibration_error is met and ring_against_latch stands in
+       signoff/pending at fast only (+146 ps, CI run of fc2f913).
    * - H2
      - At ff, 1.32 V, -40 C stage 3's rising code reached the top, code_error
        rose and the crystal was never driven.

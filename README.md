@@ -21,29 +21,31 @@ period-latch is a quick-start 10 MHz crystal oscillator macro for duty-cycled ra
 
 ## Results
 
-The TIA core is drawn, and every bench that holds it simulates its extraction (capacitance only); every other block is a schematic with estimated wire loads. Unless the Run column says otherwise, the figures come from the clean-clone CI run of commit 3460f76 (2026-12-22), whose runs are those of `signoff run` under build/signoff/period-latch/spec and build/signoff/tia-core/spec; the delay line alone ran inside its model bench (model/CORNER/line). The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives the macro's pins, conditions, characteristics over corners, start-up sequence, energy and plots.
+The TIA core is drawn, and every bench that holds it simulates its extraction (capacitance only); every other block is a schematic with estimated wire loads. Unless the Run column says otherwise, the figures come from the clean-clone CI run of commit fc2f913 (2026-12-23), whose runs are those of `signoff run` under build/signoff/period-latch/spec and build/signoff/tia-core/spec; the delay line alone ran inside its model bench (model/CORNER/line). The specification's limits are in `signoff/period-latch.limits.toml`; what is not met or not run yet is listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives the macro's pins, conditions, characteristics over corners, start-up sequence, energy and plots.
 
 | Figure | Limit | typ | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +538 | -8,771 (unmet) | -523 | line, in the model bench, CI run of 3460f76 |
-| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 9 / 24 | 7 / 7 / 10 | 11 / 10 / 22 | line, the same runs |
-| Delay line alone: stage-3 rising / falling top tap | 1 to 26 | 26 / 22 | 12 / 7 | 23 / 20 | line, the same runs |
-| Delay line alone: rising against falling loop delay (ppm) | | -4,295 | -28,501 | +658 | line, the same runs |
-| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +61 | +51 | +64 | line, the same runs |
-| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 5 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (superseded: commit fa0bf54, before the bias-line gates) |
-| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of 3460f76 |
-| Injection error over the first injection cycles (ppm) | within 2000 | -465 | -8,159 (unmet) | -1,048 | calibration |
-| START to injection enable (crystal cycles) | at most 16 | 12.26 | 12.98 | 11.76 | calibration |
-| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | -28 | +844 (unmet) | +119 (unmet) | calibration |
-| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | +7.8 / -7.4 | +7.4 / +2.3 | -0.5 / -3.3 | calibration |
-| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +62.8 | +52.4 | +68.2 | calibration |
+| Injection error, delay line alone, no mismatch (ppm) | within 2000 | +23 | -161 | -317 | line, in the model bench, CI run of fc2f913 |
+| Delay line alone: selected taps of stages 1 / 2 / 3 | inside each range | 9 / 14 / 14 | 7 / 10 / 11 | 11 / 14 / 15 | line, the same runs |
+| Delay line alone: stage-3 rising / falling top tap | 1 to 30 | 13 / 14 | 10 / 12 | 15 / 15 | line, the same runs |
+| Delay line alone: stage-3 margin (codes) | at least 2 (project row, line crossings record) | 8.7 | 7.4 | 9.0 | line, the same runs |
+| Delay line alone: rising against falling loop delay (ppm) | | +39 | -7,570 | +3,306 | line, the same runs |
+| Line's switched rail, ring against stage-3 latch (uV) | within 100 | +53 | +43 | +68 | line, the same runs |
+| Delay line with mismatch, ten samples a corner: decoded / within 2000 ppm | ten / ten | 8 / 5 (unmet) | 3 / 0 (unmet) | 6 / 1 (unmet) | line, line mismatch record (superseded: commit fa0bf54, before the bias-line gates and the 32-tap stage 3) |
+| Whole circuit into the first injection cycles: decoded | 1 | 1 | 1 | 1 | calibration, CI run of fc2f913 |
+| Stage-3 margin, whole circuit (codes) | at least 2 (project row) | 8.2 | 7.7 | 9.6 | calibration |
+| Injection error over the first injection cycles (ppm) | within 2000 | +925 | -778 | -1,256 | calibration |
+| START to injection enable (crystal cycles) | at most 16 | 12.81 | 12.98 | 11.76 | calibration |
+| CLK_INJ over injection cycles 2 to 12 against the latched loop delay (ps) | within 100 | -84 | +65 | +146 (unmet) | calibration |
+| CLK_REF periods latched by stage 3 against the crystal's zero-crossing period, rising / falling (ps) | within 20 | +6.7 / -11.7 | +6.0 / -1.2 | -2.2 / -2.9 | calibration |
+| Line's switched rail, injection cycles 2 to 12 against the stage-3 latch (uV) | within 100 | +53.2 | +44.1 | +76.7 | calibration |
 | Motional ringing after the START step (uA) | at least 0.9 | 1.22 | 1.08 | 1.36 | calibration |
 | Ringing frequency against series resonance (ppm) | within 200 | +69 | +79 | +88 | calibration |
-| Stage-1 element, rising / falling (ns) | | 7.88 / 8.14 | 9.52 / 9.73 | 6.86 / 7.07 | chain |
-| Stage-2 element, rising / falling (ps) | | 924 / 967 | 1337 / 1349 | 742 / 791 | chain |
-| Fine element, rising / falling (ps) | mean at most 110 | 102.9 / 95.5 | 148.7 / 154.4 (unmet) | 70.6 / 68.1 | chain |
-| Stage 1 span (ns) | at least 115 | 160.2 | 192.5 | 139.4 | chain |
-| Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.83 / 2.94 | 3.35 / 3.16 | 2.64 / 2.53 | chain |
+| Stage-1 element, rising / falling (ns) | | 7.99 / 8.01 | 9.51 / 9.53 | 6.97 / 6.98 | chain |
+| Stage-2 element, rising / falling (ps) | | 950 / 956 | 1372 / 1382 | 774 / 793 | chain |
+| Fine element, rising / falling (ps) | mean at most 110 | 102.9 / 95.0 | 148.7 / 154.4 (unmet) | 70.6 / 68.1 | chain |
+| Stage 1 span (ns) | at least 115 | 160.0 | 190.4 | 139.5 | chain |
+| Stage 2 / stage 3 span (elements of the stage before) | at least 2.3 | 2.86 / 3.32 | 3.47 / 3.52 | 2.70 / 2.83 | chain |
 | Half element against a fine element | 0.35 to 0.65 | 0.49 | 0.46 | 0.48 | half_step |
 | TIA rms edge jitter, estimated from .noise, extracted core (ps) | at most 90 | 69.2 | 77.1 | 71.4 | tia_noise |
 | The same at 1.08 V and 85 C, ss / ff (ps) | at most 90 | | 85.5 | 86.7 | tia_noise |
@@ -54,11 +56,11 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Motional current after 100 driven cycles, driver alone (uA) | at least 155 | 181 | 170 | 188 | driver |
 | Pierce small-signal R_neg over Rm | at least 3 | 3.59 | 3.86 | 3.29 | pierce |
 | Pierce steady motional current from the bench's short runs (uA) | 180 to 220 at typ | 169 (unmet) | 169 | 213 | pierce; the settling run gives about 205 uA at typ (doc/pierce.md) |
-| START to within 10% of steady state, model, error widened by 3 sigma of period jitter (cycles) | at most 3000 | 407 | 2,398 | 1,051 | model |
-| The same, noiseless (cycles) | at most 1000 at typ (stretch) | 98 | 106 | 290 | model |
-| Start-up energy, noiseless model (nJ) | at most 100 at typ | 34.4 | 17.5 | 79.2 | model |
-| Model injection error against the transistor line (ppm) | within 500 | 612 (unmet) | 8,843 (unmet) | 504 (unmet) | model |
-| Power-down current, VDD, VDDA, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.52 | pd |
+| START to within 10% of steady state, model, error widened by 3 sigma of period jitter (cycles) | at most 3000 | 116 | 676 | 1,014 | model |
+| The same, noiseless (cycles) | at most 1000 at typ (stretch) | 98 | 106 | 295 | model |
+| Start-up energy, noiseless model (nJ) | at most 100 at typ | 34.3 | 17.5 | 79.6 | model |
+| Model injection error against the transistor line (ppm) | within 500 | 43 | 190 | 316 | model |
+| Power-down current, VDD, VDDA, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.54 | pd |
 | Current into IREF in power-down through the stopped reference's 10 MOhm (uA) / V(IREF) (V) | | | | 0.12 / 0.10 | pd |
 | Power-down current of the always-on blocks (uA) | at most 1.2 | 0.12 | 0.08 | 0.88 | pd_blocks |
 | XI / XO below VDD at START after 30 us out of power-down (mV) | at most 50 | | | 0.30 / 0.28 | pd_release |
@@ -66,13 +68,13 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Bare crystal frequency error / Q error at the benches' step | within 20 ppm / 1% | -13.2 ppm / 0.15% | same | same | xtal |
 | Sequencer bench, failed checks of 3,278,998 | 0 | 0 | | | logic (Icarus) |
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
-| Sequencer setup / hold slack at the kit's slow and fast Liberty corners (ns) | at least 0 | 65.5 / 0.127 | | | flow |
+| Sequencer setup / hold slack at the kit's slow and fast Liberty corners (ns) | at least 0 | 65.6 / 0.124 | | | flow |
 
-The calibration figures differ from the earlier runs pshunt-typ, -slow and -fast (-976, -6,869 and -1,600 ppm, 2026-12-22), although the calibrated circuit changed since then only in the Pierce core's detector coupling capacitor, which sits behind a switch that is open until ten cycles before the end of injection, and the post script's edge picking moved into scripts/measure.tcl. At slow the shift is about one fine element (1,516 ppm). The cause has not been traced; the plan puts the bench's numerical error at about 300 ppm at typical.
+The delay line's cells do not invert, so a rising and a falling edge take the same path through every tap, and stage 3 has 32 fine taps. Its stage-3 codes then sit within two codes of each other and at least 7.4 codes inside the stage's range, over the window in which the residue can fall, at the three corners (stage-3 margin rows above). The line decodes and enables injection within 12.6 crystal cycles at every supply and temperature crossing run so far, with at least 4.1 codes of margin (line crossings record). The first runs of this line (runs line-typ and lc-ff_high_cold, with the bias lines' hold-off devices at 10u) gave +254 ppm at typical where the CI run gives +23 ppm; the cause has not been traced.
 
-The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about two hours on one thread by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 8 ps at every corner. At slow the ring runs 844 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The fast corner decodes with little margin. A bench reference 0.65% lower (without its 10 MOhm output resistance) pushed the rising stage-3 code over the top of stage 3, and code_error was raised (failure notes, Crystal pins and rails). The line's thirty mismatch samples (line mismatch record, before the bias-line gates, superseded) decoded in 17 cases and met 2,000 ppm in 6; they are not in CI, because signoff would run them before the calibration bench and CI would then take about two hours.
+The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about five hours on one thread on this machine by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 12 ps at every corner. At fast the ring runs 146 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The line's thirty mismatch samples (line mismatch record, before the bias-line gates and the 32-tap stage 3, superseded) decoded in 17 cases and met 2,000 ppm in 6; no sample has run on this line, and they are not in CI, because signoff would run them before the calibration bench.
 
-The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical. Those start-up figures rest on the pierce bench's steady state, which reads about 18% low: with the settled 205 uA in its place, by hand, the widened start-up is 1,365 cycles at typical, and with the settled 184 uA at slow 3,364 cycles, over the 3,000 of the specification (doc/model.md; listed in signoff/pending). Its agreement with the transistor line misses 500 ppm at every corner, because the model puts the latched period in the middle of the fine element that the transistor codes name, so the figure is the transistor line's error beyond an ideal line with the same element delays. The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical, and it agrees with the transistor line within 316 ppm. Those start-up figures rest on the pierce bench's steady state, which reads about 18% low; hand runs with the settled figures in its place were made on the line before its stage-3 rework and have not been repeated (doc/model.md; listed in signoff/pending). The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
 
 ## Getting started
 
@@ -122,15 +124,15 @@ The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic f
 
 ## CPU time of the benches
 
-One thread a run, from the clean-clone CI run of commit 3460f76 (2026-12-22), where signoff ran up to eight runs side by side; times are ngspice's transient analysis time. Instance-iterations are MOS instances times iterations; the plan's budgets at the slowest corner are 450 million for top, 50 million for a line sample and 10 million for any other bench (design plan, Simulation cost).
+One thread a run, where signoff ran up to eight runs side by side; times are ngspice's transient analysis time. The line and calibration rows come from the clean-clone CI run of commit fc2f913 (2026-12-23), the others from that of commit 3460f76 (2026-12-22), whose benches have not changed since in their instance or iteration counts. The two runs were on machines of different speed: on the one of fc2f913 the chain bench took 82 s where it took 24 s before, so CPU times of the two columns do not compare, while iterations and instance-iterations do. Instance-iterations are MOS instances times iterations; the plan's budgets at the slowest corner are 450 million for top, 50 million for a line sample and 10 million for any other bench (design plan, Simulation cost).
 
 | Bench | Simulated | MOS instances | Iterations / time points at typ, slow, fast | Instance-iterations (millions) | CPU time |
 |---|---|---|---|---|---|
-| line (in the model bench) | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,678 | 84,961 / 22,381; 74,318 / 19,514; 91,426 / 24,204 | 143, 125, 153 (unmet) | 11.9, 10.4 and 12.8 min |
-| calibration | 2.8 us, whole circuit with d_cosim | 1,971 with the extracted TIA core | 147,519 / 38,298; 122,040 / 31,900; 155,390 / 40,567 | 291, 241, 306 | 24.4, 20.7 and 26.1 min |
-| top | 12.2 us, whole circuit with d_cosim | 1,971 | not run | above 1,100 by the plan | about two hours by the calibration bench's rate, against 90 min in the plan |
+| line (in the model bench) | 1.8 us, line, mirror, power switches and sequencer in d_cosim, 200 ps maximum step | 1,885 | 91,574 / 23,372; 80,098 / 20,587; 97,797 / 25,477 | 173, 151, 184 (unmet) | 42.3, 36.8 and 43.7 min (fc2f913) |
+| calibration | 2.8 us, whole circuit with d_cosim | 2,178 with the extracted TIA core | 158,912 / 39,811; 132,821 / 33,759; 170,407 / 43,495 | 346, 289, 371 | 80.7, 67.0 and 87.2 min (fc2f913) |
+| top | 12.2 us, whole circuit with d_cosim | 2,178 | not run | above 1,100 by the plan | about five hours by the calibration bench's rate on the machine of fc2f913, against 90 min in the plan |
 | pierce | .ac, then 1.8 us of nine copies of the core, each with its mirror and TIA, at a 150 ps step | 2,905 | 47,202 / 13,221; 44,922 / 13,064; 42,652 / 13,299 | 137, 130, 124 (unmet) | 12.4, 14.2 and 11.6 min |
-| model | the block benches above at one corner (tia_noise, chain, tia_step, driver, pierce, line), then the Icarus model | | | the sum of its benches (unmet) | 30.0, 29.7 and 29.0 min of wall time a corner |
+| model | the block benches above at one corner (tia_noise, chain, tia_step, driver, pierce, line), then the Icarus model | | | the sum of its benches (unmet) | 97.6, 97.6 and 93.6 min of wall time a corner with the benches one after another (fc2f913); they now run side by side |
 | driver | 10 us, two drivers and two idle Pierce cores | 160 | 135,061; 139,395; 129,286 | 22, 22, 21 (unmet) | 1.6 min |
 | tia_step | 1.6 us, TIA with the driver, an idle Pierce core and the mirror | 353 with the extracted TIA core (211 of them the TIA's) | 69,419; 69,330; 67,400 | 25, 24, 24 (unmet) | 1.7 min |
 | pd | 2 us, whole macro in power-down with the sequencer's gates | about 11,000 with the gates | 834 at fast | 9 | 1.4 min at fast |
@@ -140,6 +142,6 @@ One thread a run, from the clean-clone CI run of commit 3460f76 (2026-12-22), wh
 | logic | Icarus, both sequencer benches | | | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | | | about 9 min |
 
-That clean-clone `.ci/run` with an empty HOME took 39.2 min of wall time (2,351 s) on this 8-core machine, with nothing else running. It ended in SIGNOFF OPEN for the macro (spec 39 of 50 items, faults 3 of 3) and SIGNOFF PASS for the drawn TIA core, with 78 tests passed and 0 failed. Its longest items are the three model benches, each of which runs the pierce bench and the line again, and the three calibration runs, so CI takes longer than the 30 minutes it aims at. The run for commit 06c8317, before the model, took 40.6 min, with the three calibration runs the longest. The clean-clone run of commit d944471 gave the same figures in every row and took 54.0 min, because signoff started its calibration run at fast 17 minutes in, beside the model benches.
+The clean-clone `.ci/run` of fc2f913 with an empty HOME took 2 h 08 min of wall time on this 8-core machine, with up to seven line runs of lower priority beside it in its last hour, and 669 min of CPU. Its sign-off took 127 min, because signoff ran one bench a core and the calibration run at fast waited 39 minutes for a core, while the model benches ran their block benches one after another. It ended in SIGNOFF FAIL for the macro only because two pending rows, calibration_error and model_agreement, were met (they are removed), with faults 3 of 3, and in SIGNOFF PASS for the drawn TIA core, with 81 tests passed and 0 failed. `.ci/run` now gives signoff half as many runs again as cores and runs the two configurations side by side, and the model bench starts its block benches together. On the machine of 3460f76 the clean-clone run took 39.2 min.
 
-The macro has 1,849 MOS instances with its bench fixtures (delay_line 1,566, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 34), 1,971 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
+The macro has 2,056 MOS instances with its bench fixtures (delay_line 1,773, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 38), 2,178 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.

@@ -16,7 +16,7 @@ The crossings are extra corners in benches/crossings.toml. That configuration in
 
     signoff sim benches/crossings.toml chain --corner slow_hot --out build/signoff/crossings-chain-slow_hot
 
-The whole-circuit benches (top, line) and the power-down bench (pd) are left out. They take too long for this record and are judged at the locked corners.
+The whole-circuit benches (top, line) and the power-down bench (pd) are left out. They take too long for this record and are judged at the locked corners. The line runs at every crossing of supply and temperature with each process in a record of its own (line crossings record).
 
 ## The run
 

@@ -50,43 +50,44 @@ While PD is high every block is off, the sequencer is held in reset, and XI and 
 
 ## Electrical characteristics
 
-Figures are from the clean-clone CI run of commit 3460f76 (2026-12-22, `signoff run signoff/period-latch.toml`, runs under build/signoff/period-latch/spec, and the TIA loop from `signoff run signoff/tia-core.toml`), unless a row names another run. typ is tt at 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 85 C. The TIA core is its extraction; every other block is a schematic with estimated wire loads.
+Figures are from the clean-clone CI run of commit fc2f913 (2026-12-23, `signoff run signoff/period-latch.toml`, runs under build/signoff/period-latch/spec, and the TIA loop from `signoff run signoff/tia-core.toml`), unless a row names another run. typ is tt at 1.2 V and 27 C, slow is ss at 1.08 V and -40 C, fast is ff at 1.32 V and 85 C. The TIA core is its extraction; every other block is a schematic with estimated wire loads.
 
 Source: X is a bench that holds the TIA core's extraction (with every other block from its schematic), S a bench of schematics alone, M the real-number model with the parameters that its model bench took from the block benches at the same corner. A blank cell is a corner the specification does not ask for.
 
 | Parameter | Limit | typ | slow | fast | Unit | Source, bench |
 |---|---|---|---|---|---|---|
-| START to amplitude within 10% of steady state, error widened by 3 sigma of period jitter | at most 3000 | 407 | 2,398 | 1,051 | cycles | M, model |
-| The same, noiseless (stretch: at most 1000 at typ) | | 98 | 106 | 290 | cycles | M, model |
-| Start-up energy, noiseless | at most 100 at typ | 34.4 | 17.5 | 79.2 | nJ | M, model |
-| Model injection error against the transistor line | at most 500 | 612 (unmet) | 8,843 (unmet) | 504 (unmet) | ppm | M and S, model |
-| Injection error over the first injection cycles, whole circuit | within 2000 | -465 | -8,159 (unmet) | -1,048 | ppm | X, calibration |
-| Injection error, delay line alone | within 2000 | +538 | -8,771 (unmet) | -523 | ppm | S, line in the model bench |
-| START to injection enable | at most 16 | 12.26 | 12.98 | 11.76 | cycles | X, calibration |
+| START to amplitude within 10% of steady state, error widened by 3 sigma of period jitter | at most 3000 | 116 | 676 | 1,014 | cycles | M, model |
+| The same, noiseless (stretch: at most 1000 at typ) | | 98 | 106 | 295 | cycles | M, model |
+| Start-up energy, noiseless | at most 100 at typ | 34.3 | 17.5 | 79.6 | nJ | M, model |
+| Model injection error against the transistor line | at most 500 | 43 | 190 | 316 | ppm | M and S, model |
+| Injection error over the first injection cycles, whole circuit | within 2000 | +925 | -778 | -1,256 | ppm | X, calibration |
+| Injection error, delay line alone | within 2000 | +23 | -161 | -317 | ppm | S, line in the model bench |
+| START to injection enable | at most 16 | 12.81 | 12.98 | 11.76 | cycles | X, calibration |
 | Motional ringing after the START step | at least 0.9 | 1.22 | 1.08 | 1.36 | uA | X, calibration |
 | Ringing frequency against series resonance | within 200 | +69 | +79 | +88 | ppm | X, calibration |
-| CLK_REF period latched by stage 3 against the crystal, rising / falling | within 20 | +7.8 / -7.4 | +7.4 / +2.3 | -0.5 / -3.3 | ps | X, calibration |
-| CLK_INJ period against the loop delay stage 3 latched, injection cycles 2 to 12 | within 100 | -28 | +844 (unmet) | +119 (unmet) | ps | X, calibration |
-| Line's switched rail, ring against latch | within 100 | +63 | +52 | +68 | uV | X, calibration |
+| CLK_REF period latched by stage 3 against the crystal, rising / falling | within 20 | +6.7 / -11.7 | +6.0 / -1.2 | -2.2 / -2.9 | ps | X, calibration |
+| CLK_INJ period against the loop delay stage 3 latched, injection cycles 2 to 12 | within 100 | -84 | +65 | +146 (unmet) | ps | X, calibration |
+| Line's switched rail, ring against latch | within 100 | +53 | +44 | +77 | uV | X, calibration |
 | TIA rms edge jitter, from .noise | at most 90 | 69.2 | 77.1 | 71.4 | ps | X, tia_noise |
 | The same at 1.08 V and 85 C | at most 90 | | 85.5 | 86.7 | ps | X, tia_noise |
 | TIA loop phase margin (and at 1.08 V, 85 C) | at least 55 | 83.0 | 83.9 (83.1) | 84.3 (82.9) | deg | X, tia_loop |
 | TIA hold from START to its own release | 30 to 60 | 40.9 | 53.5 | 33.1 | ns | X, tia_step |
-| Fine element, mean of rising and falling | at most 110 | 99.2 | 151.6 (unmet) | 69.4 | ps | S, chain |
-| Stage 1 span | at least 115 | 160.2 | 192.5 | 139.4 | ns | S, chain |
-| Stage 2 / stage 3 span, in elements of the stage before | at least 2.3 | 2.83 / 2.94 | 3.35 / 3.16 | 2.64 / 2.53 | | S, chain |
+| Fine element, mean of rising and falling | at most 110 | 99.0 | 151.6 (unmet) | 69.4 | ps | S, chain |
+| Stage 1 span | at least 115 | 160.0 | 190.4 | 139.5 | ns | S, chain |
+| Stage 2 / stage 3 span, in elements of the stage before | at least 2.3 | 2.86 / 3.32 | 3.47 / 3.52 | 2.70 / 2.83 | | S, chain |
+| Stage-3 margin over the residue window, whole circuit (project row) | at least 2 | 8.2 | 7.7 | 9.6 | codes | X, calibration |
 | Motional current after 100 driven cycles, driver alone | at least 155 | 181 | 170 | 188 | uA | S, driver |
 | Pierce small-signal R_neg over Rm | at least 3 | 3.59 | 3.86 | 3.29 | | X, pierce |
 | Pierce steady motional current, from the bench's short runs | 180 to 220 at typ | 169 (unmet) | 169 | 213 | uA | X, pierce |
 | Pierce steady motional current, settled | | about 205 | | | uA | X, pierce_settle run pa-settle-typ-1p2 (Pierce core record) |
-| Power-down current, whole macro, each supply and IREF | at most 2 at fast | | | 1.52 | uA | X, pd |
+| Power-down current, whole macro, each supply and IREF | at most 2 at fast | | | 1.54 | uA | X, pd |
 | Power-down current of the always-on blocks | at most 1.2 | 0.12 | 0.08 | 0.88 | uA | S, pd_blocks |
 | XI / XO below VDD at START, 30 us out of power-down | at most 50 | | | 0.30 / 0.28 | mV | X, pd_release |
 | Motional ringing after that START | at least 0.9 | | | 1.18 | uA | X, pd_release |
 | PD falling to the sequencer's release | at most 45 | 26.6 | 40.7 | 19.1 | ns | S, power_up |
 | Mirror start from EN, to 1% of final current | at most 500 | 138 | 306 | 125 | ns | S, mirror |
 
-The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, against 205 uA settled at typical and 184 uA at slow. With the settled figures in their place (hand runs of the model, doc/model.md) the widened start-up is 1,365 cycles at typical and 3,364 cycles at slow, over the limit. The slow figure above is therefore no margin: on the settled steady state it would be missed until the line's injection error at slow comes within its limit.
+The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, against 205 uA settled at typical and 184 uA at slow. Hand runs of the model with the settled figures in their place (doc/model.md) gave 1,365 cycles at typical and 3,364 cycles at slow, but they used the line's injection error before its stage-3 rework (-8,771 ppm at slow, now -161 ppm) and have not been repeated.
 
 ## Start-up energy
 
@@ -95,21 +96,21 @@ The model integrates each block's supply current over its phase, and the driver'
 | Block | typ | slow | fast | Unit |
 |---|---|---|---|---|
 | TIA, START to READY (or to the end of start-up, if sooner) | 26.9 | 10.7 | 59.3 | nJ |
-| Delay line, mirror and sequencer | 3.7 | 3.0 | 6.1 | nJ |
+| Delay line, mirror and sequencer | 3.7 | 3.0 | 6.2 | nJ |
 | Injection driver, from VDRV | 3.5 | 3.6 | 4.5 | nJ |
 | Pierce core | 0.0 | 0.03 | 1.6 | nJ |
-| CLK_OUT buffer after READY (model default, 0.3 mA) | 0.0 | 0.0 | 7.0 | nJ |
+| CLK_OUT buffer after READY (model default, 0.3 mA) | 0.0 | 0.0 | 7.2 | nJ |
 | Idle bias (model default, 20 uA) | 0.2 | 0.2 | 0.8 | nJ |
-| Total | 34.4 | 17.5 | 79.2 | nJ |
-| START to within 10% of steady state | 98 | 106 | 290 | cycles |
+| Total | 34.3 | 17.5 | 79.6 | nJ |
+| START to within 10% of steady state | 98 | 106 | 295 | cycles |
 
-At typical the injection alone brings the crystal within 10% of the Pierce core's steady state (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up. At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 177 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
+At typical the injection alone brings the crystal within 10% of the Pierce core's steady state (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up. At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 182 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
 
 The TIA takes most of the energy, because it draws its full current from START until READY, through the latch, the ring and the 100 injection cycles. That was chosen so that the load on VDD would not change between the latch and the ring. Since the TIA moved to its own supply pair (VDDA, VSSA), its current no longer passes through the line's rails. Turning it off once the ring has closed (about cycle 13) and on again for CLK_OUT at READY would leave about 3.6 of its 26.9 nJ at typical, and the start-up about 11 nJ in all; that estimate is from the model's figures, and the change has not been simulated. A complementary Pierce core would reach the same gm on about half the current, but the Pierce core's share is nil at typical and 2% at fast, because the injection leaves the crystal close to its steady state.
 
 ## Plots
 
-Start-up envelope from the model at the three corners, noiseless, from the model benches of the clean-clone CI run of 3460f76 (`make plots MODEL_RESULTS=.../spec/model/CORNER`). The dashed lines are 10% either side of the steady state at typical, which the model takes from the pierce bench's short runs (169 uA, against about 205 uA settled):
+Start-up envelope from the model at the three corners, noiseless, from the model benches of the clean-clone CI run of fc2f913 (`make plots MODEL_RESULTS=.../spec/model/CORNER`). The dashed lines are 10% either side of the steady state at typical, which the model takes from the pierce bench's short runs (169 uA, against about 205 uA settled):
 
 ![start-up envelope](startup_envelope.png)
 
@@ -117,7 +118,7 @@ Injection error on transistors over the corners, with the mismatch samples of th
 
 ![injection error](injection_error.png)
 
-Start-up against injection error and the crystal's motional parameters, from the model with the typical parameters of the same CI run (`make xtal-sweep`, crystal sweep record). A cross marks a case that did not settle within 20,000 cycles or whose line raised code_error:
+Start-up against injection error and the crystal's motional parameters, from the model with the typical parameters of the clean-clone CI run of 3460f76, before the line's stage-3 rework (`make xtal-sweep`, crystal sweep record; not rerun since). A cross marks a case that did not settle within 20,000 cycles or whose line raised code_error:
 
 ![crystal sweep](xtal_sweep.png)
 

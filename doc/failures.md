@@ -80,7 +80,7 @@ We changed the line as follows:
 - **POL held low.** The ring closes with one inversion whatever the codes, so the sequencer reads every tap of a stage alike (stage 2 inverted) and holds POL low.
 - **The line's input is held low while the line is off**, so every cell rests at a known level, and only the first ten stage-1 taps have a midpoint leg, because the midpoint is half the stage-1 code.
 
-The line has 1,773 MOS instances (1,566 before) and the macro 2,056 with its bench fixtures. The line bench decodes at ff, 1.32 V, -40 C with stage-3 tops 18 and 13, an injection error of -1,618 ppm and injection enabled 12.54 cycles after START (run lc-ff_high_cold). At typ it gives tops 13 and 14, +254 ppm and 12.54 cycles (run line-typ). Both runs had the line pairs' hold-off devices at 10u (next note), which act only while EN is low. The benches now print `stage3_margin`, the distance in fine elements from each stage-3 sample's window to the codes the sequencer rejects. The window is one stage-2 element wide and is placed by where the stage-2 sample fell inside its element, so the figure covers the residue window and the rise-fall split of that run. `line_stage3_margin` in `benches/line-crossings.toml` and `calibration_stage3_margin` in the sign-off hold it to at least 2 codes. The line-crossings configuration also runs four corners with a tenth less or more IREF than their process corner's tolerance. The figures of every crossing are in the line crossings record.
+The line has 1,773 MOS instances (1,566 before) and the macro 2,056 with its bench fixtures. In the clean-clone CI run of fc2f913 (2026-12-23) the line alone gives +23 / -161 / -317 ppm at typ / slow / fast with stage-3 tops of 13 / 14, 10 / 12 and 15 / 15, and the whole circuit (calibration) gives +925 / -778 / -1,256 ppm, injection enabled 12.81 / 12.98 / 11.76 cycles after START, and the ring against the latched loop -84 / +65 / +146 ps. The ring's error at slow fell from +844 ps, because the rising and falling loops now time the same elements; at fast it rose from +119 ps and stays open. At ff, 1.32 V, -40 C the line decodes with stage-3 tops 19 and 13 and -1,911 ppm (run line-crossings-ff_high_cold). The first runs of this line, with the line pairs' hold-off devices at 10u (next note), gave +254 ppm at typ (run line-typ) and -1,618 ppm at ff, 1.32 V, -40 C (run lc-ff_high_cold), against +23 and -1,911 ppm with 1u; the hold-off devices act only while EN is low, and the difference has not been traced. The benches now print `stage3_margin`, the distance in fine elements from each stage-3 sample's window to the codes the sequencer rejects. The window is one stage-2 element wide and is placed by where the stage-2 sample fell inside its element, so the figure covers the residue window and the rise-fall split of that run. `line_stage3_margin` in `benches/line-crossings.toml` and `calibration_stage3_margin` in the sign-off hold it to at least 2 codes. The line-crossings configuration also runs four corners with a tenth less or more IREF than their process corner's tolerance. The figures of every crossing are in the line crossings record.
 
 **Wider hold-off devices on the bias lines stopped an operating point.** The line pairs' devices that hold VBN at the rail and VBP at VSS while EN is low were tried at 10u in place of 1u, so that the lines would follow the rail faster at power-up. The half_step bench, which computes an operating point with the mirror enabled, then failed at slow with "Transient op failed, timestep too small" (run hs-slow, 2026-12-23), and with 1u it converges and meets its row (run hs-slow-1u). They stay at 1u.
 

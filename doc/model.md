@@ -39,28 +39,28 @@ agreement_ppm is the model's noiseless injection error against the transistor li
 
 ## Results
 
-From the model benches of the clean-clone CI run of commit 3460f76 (2026-12-22), noiseless unless the row says otherwise.
+From the model benches of the clean-clone CI run of commit fc2f913 (2026-12-23), noiseless unless the row says otherwise.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Codes of stages 1 / 2 / 3 (rising, falling) | 9 / 9 / 24, 24 | 7 / 7 / 10, 9 | 11 / 10 / 23, 20 |
+| Codes of stages 1 / 2 / 3 (rising, falling) | 9 / 14 / 13, 14 | 7 / 10 / 10, 12 | 11 / 14 / 12, 18 |
 | START to injection enable (cycles) | 12.72 | 12.85 | 12.66 |
 | Ringing after the step (uA) | 1.11 | 1.00 | 1.24 |
 | Motional current at the end of injection (uA) | 178 | 163 | 187 |
 | Steady state, from the pierce bench (uA) | 169 | 169 | 213 |
-| Model injection error (ppm) | -74 | +72 | -19 |
-| Transistor line's injection error (ppm) | +538 | -8,771 | -523 |
-| agreement_ppm (limit 500) | 612 | 8,843 | 504 |
+| Model injection error (ppm) | -20 | +29 | -0.4 |
+| Transistor line's injection error (ppm) | +23 | -161 | -317 |
+| agreement_ppm (limit 500) | 43 | 190 | 316 |
 | Sigma of the latched period (ppm) | 979 | 1,091 | 1,011 |
-| startup_cycles, widened low / high | 105 / 407 | 2,398 / 1,298 | 1,051 / 907 |
-| startup_cycles (limit 3000) | 407 | 2,398 | 1,051 |
-| startup_cycles_noiseless | 98.1 | 105.8 | 290 |
-| startup_cycles_seeded (seed jitter_seed) | 98.4 | 105.8 | 304 |
-| energy_nj (limit 100 at typ) | 34.4 | 17.5 | 79.2 |
-| Wall time of the bench (s) | 1,798 | 1,783 | 1,742 |
+| startup_cycles, widened low / high | 110 / 116 | 676 / 580 | 1,014 / 936 |
+| startup_cycles (limit 3000) | 116 | 676 | 1,014 |
+| startup_cycles_noiseless | 98.1 | 105.7 | 295 |
+| startup_cycles_seeded (seed jitter_seed) | 98.1 | 106.2 | 308 |
+| energy_nj (limit 100 at typ) | 34.3 | 17.5 | 79.6 |
+| Wall time of the bench, block benches one after another (s) | 5,856 | 5,856 | 5,616 |
 
-The model's stage-3 codes are those it decides with the fitted fixed delays; the transistor line decided 26 and 22 at typ, 12 and 7 at slow and 23 and 20 at fast, and the model's mean stage-3 code matches the line's. At slow the line's error is dominated by the ring running longer than the loop stage 3 latched, which the model leaves out, so agreement_ppm there is essentially the line's own error. Start-up at slow is the longest, because the widened error, -12,046 ppm at its low end, leaves the crystal far below its steady state at the end of injection, and the Pierce core needs most of the 2,398 cycles to climb; that is still within 3,000 cycles. Almost all of the bench's time goes to the pierce bench (852 s at typ) and the transistor line (717 s).
+The model's stage-3 codes are those it decides with the fitted fixed delays; the transistor line decided 13 and 14 at typ, 10 and 12 at slow and 15 and 15 at fast, and the model's mean stage-3 code matches the line's. The line's rising and falling stage-3 codes now sit within two of each other, because its cells do not invert, and its error is within 317 ppm at the three corners. Almost all of the bench's time goes to the pierce bench (2,392 s at typ) and the transistor line (2,539 s), which the bench now runs side by side with its other block benches.
 
 ### The steady state the model is given
 
-The model takes the Pierce core's steady state and its run-bias R_neg table from the pierce bench, whose short runs read the steady state about 18% low (169 uA at typical, where the settling runs give 205 and 206 uA, Pierce core record). The start-up figures above are therefore measured against a target that is too low. To see how much that matters, the model was run by hand on 2026-12-22 with the typical parameters of the CI run above and the settled figures in their place (im_ss 205 uA, R_neg at run bias 340, 268 and 100 ohm at 0.3, 0.6 and 1.0 of it, trip_frac 0.80, script not kept): start-up took 387 cycles noiseless and 1,050 and 1,365 cycles at the widened low and high errors, and the noiseless energy was 52.0 nJ. Both stay within their limits at typical. At slow the settling run from 1.2 of the target (pierce-settle-slow-1p2, Pierce core record) gives 184 uA. With that in place (R_neg 360, 257 and 100 ohm at 0.3, 0.6 and 1.0 of it, the slow trip_frac of 0.74 kept as a share of it), start-up took 132 cycles noiseless and 3,364 and 2,059 cycles at the widened low and high errors. A first hand run with 205 uA assumed at slow, before that settling run, gave 3,467 cycles at the low end. The low end, -12,046 ppm, comes from the transistor line's -8,771 ppm at slow. So the startup_cycles row at slow is met on the bench's low steady state and would be missed on the settled one, as long as the line misses its injection error at slow. signoff/pending lists this as startup_steady_state.
+The model takes the Pierce core's steady state and its run-bias R_neg table from the pierce bench, whose short runs read the steady state about 18% low (169 uA at typical, where the settling runs give 205 and 206 uA, Pierce core record). The start-up figures above are therefore measured against a target that is too low. To see how much that matters, the model was run by hand on 2026-12-22 with the typical parameters of the clean-clone CI run of 3460f76 and the settled figures in their place (im_ss 205 uA, R_neg at run bias 340, 268 and 100 ohm at 0.3, 0.6 and 1.0 of it, trip_frac 0.80, script not kept): start-up took 387 cycles noiseless and 1,050 and 1,365 cycles at the widened low and high errors, and the noiseless energy was 52.0 nJ. Both stay within their limits at typical. At slow the settling run from 1.2 of the target (pierce-settle-slow-1p2, Pierce core record) gives 184 uA. With that in place (R_neg 360, 257 and 100 ohm at 0.3, 0.6 and 1.0 of it, the slow trip_frac of 0.74 kept as a share of it), start-up took 132 cycles noiseless and 3,364 and 2,059 cycles at the widened low and high errors. A first hand run with 205 uA assumed at slow, before that settling run, gave 3,467 cycles at the low end. The low end, -12,046 ppm, came from the transistor line's -8,771 ppm at slow before the line's stage-3 rework. The line now gives -161 ppm at slow, and these hand runs have not been repeated with it. signoff/pending lists this as startup_steady_state.
