@@ -70,7 +70,7 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | Sequencer reset test, unknown output bits | 0 | 0 | | | logic (Icarus) |
 | Sequencer setup / hold slack at the kit's slow and fast Liberty corners (ns) | at least 0 | 65.6 / 0.124 | | | flow |
 
-The delay line's cells do not invert, so a rising and a falling edge take the same path through every tap, and stage 3 has 32 fine taps. Its stage-3 codes then sit within two codes of each other and at least 7.4 codes inside the stage's range, over the window in which the residue can fall, at the three corners (stage-3 margin rows above). The line decodes and enables injection within 12.6 crystal cycles at every supply and temperature crossing run so far, with at least 4.1 codes of margin (line crossings record). The first runs of this line (runs line-typ and lc-ff_high_cold, with the bias lines' hold-off devices at 10u) gave +254 ppm at typical where the CI run gives +23 ppm; the cause has not been traced.
+The delay line's cells do not invert, so a rising and a falling edge take the same path through every tap, and stage 3 has 32 fine taps. Its stage-3 codes then sit within two codes of each other and at least 7.4 codes inside the stage's range, over the window in which the residue can fall, at the three corners (stage-3 margin rows above). The line decodes and enables injection within 12.6 crystal cycles at every supply and temperature crossing run so far, with at least 3.3 codes of margin (line crossings record). The first runs of this line (runs line-typ and lc-ff_high_cold, with the bias lines' hold-off devices at 10u) gave +254 ppm at typical where the CI run gives +23 ppm; the cause has not been traced.
 
 The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about five hours on one thread on this machine by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 12 ps at every corner. At fast the ring runs 146 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The line's thirty mismatch samples (line mismatch record, before the bias-line gates and the 32-tap stage 3, superseded) decoded in 17 cases and met 2,000 ppm in 6; no sample has run on this line, and they are not in CI, because signoff would run them before the calibration bench.
 
