@@ -79,7 +79,9 @@ proc figures_of {path} {
 }
 
 # One bench deck in its own folder, with signoff's header and netlist, started in the
-# background so that the block benches of a corner run side by side
+# background so that the block benches of a corner run side by side. They run at a lower
+# priority, so that the calibration runs beside them in CI keep a core each: those are the
+# longest runs of the sign-off, and they set its length.
 proc start_bench {name deck} {
     global env work stdcells started
     set folder [file join $work $name]
@@ -99,7 +101,7 @@ proc start_bench {name deck} {
     write_text [file join $folder run.sp] [join $parts \n]\n
 
     dict set started $name [clock milliseconds]
-    lappend ::running {*}[exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > status.part && mv status.part status" &]
+    lappend ::running {*}[exec sh -c "cd '$folder' && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > status.part && mv status.part status" &]
 }
 
 # On any failure the benches still running are stopped with the bench

@@ -142,6 +142,6 @@ One thread a run, where signoff ran up to eight runs side by side; times are ngs
 | logic | Icarus, both sequencer benches | | | | about 15 s |
 | flow | ihp-sg13g2 flow on 2 cores, then OpenSTA at slow and fast | | | | about 9 min |
 
-The clean-clone `.ci/run` of fc2f913 with an empty HOME took 2 h 08 min of wall time on this 8-core machine, with up to seven line runs of lower priority beside it in its last hour, and 669 min of CPU. Its sign-off took 127 min, because signoff ran one bench a core and the calibration run at fast waited 39 minutes for a core, while the model benches ran their block benches one after another. It ended in SIGNOFF FAIL for the macro only because two pending rows, calibration_error and model_agreement, were met (they are removed), with faults 3 of 3, and in SIGNOFF PASS for the drawn TIA core, with 81 tests passed and 0 failed. `.ci/run` now gives signoff half as many runs again as cores and runs the two configurations side by side, and the model bench starts its block benches together. On the machine of 3460f76 the clean-clone run took 39.2 min.
+The clean-clone `.ci/run` of fc2f913 with an empty HOME took 2 h 08 min of wall time on this 8-core machine, with up to seven line runs of lower priority beside it in its last hour, and 669 min of CPU. Its sign-off took 127 min, because signoff ran one bench a core and the calibration run at fast waited 39 minutes for a core, while the model benches ran their block benches one after another. It ended in SIGNOFF FAIL for the macro only because two pending rows, calibration_error and model_agreement, were met (they are removed), with faults 3 of 3, and in SIGNOFF PASS for the drawn TIA core, with 81 tests passed and 0 failed. `.ci/run` now gives signoff half as many runs again as cores and runs the two configurations side by side, and the model bench starts its block benches together at a lower priority, so that the three calibration runs, the longest, keep a core each. On the machine of 3460f76 the clean-clone run took 39.2 min.
 
 The macro has 2,056 MOS instances with its bench fixtures (delay_line 1,773, TIA 89, mirror 62, driver 34, Pierce core 46, power switches 14, sequencer fixtures 38), 2,178 with the extracted TIA core, whose every finger and dummy is a device, against the plan's 1,600 and 1,250 for the line; the first cut had 2,864 and 2,203. The bare-crystal bench checks that trapezoidal integration at the 200 ps step of every crystal bench shifts the resonance by -13.2 ppm and Q by 0.15%.
