@@ -71,7 +71,7 @@ plainly that none does yet.
        with the injection error forced to the transistor line's error plus
        and minus three sigma of the latched period, and R_neg at run and at
        start bias from the pierce bench at 0.3 to 1.5 of steady state
-       (doc/model.md).
+       (model record).
    * - R6
      - Gain stage not held, so the START step saturates it and a decaying
        baseline shifts the latched period.
@@ -345,7 +345,7 @@ plainly that none does yet.
        205 uA at typ; pierce_settle runs the core with the crystal until its
        envelope settles (``make pierce-settle``).
      - pierce_settle at typ from 1.2 of the target: 204.7 uA with a time
-       constant of 98 us (run pa-settle-typ-1p2, doc/pierce.md); from 0.5 at
+       constant of 98 us (run pa-settle-typ-1p2, Pierce core record); from 0.5 at
        start bias, the cut at 164 uA after 59 us, within 10% at 158 us and a
        fit of 206.2 uA with 127 us (run pierce-settle-typ-0p5-ic); at slow
        from 1.2, 184.1 uA with 84 us (pierce-settle-slow-1p2). The CI
@@ -393,7 +393,7 @@ plainly that none does yet.
 
 The analog supply pair that B4's fix brought was read by one reviewer with only
 the specification, the plan, the netlists and the change, by reading and
-arithmetic. Its findings:
+arithmetic. Its findings (A5 is from a later reading):
 
 .. list-table::
    :header-rows: 1
@@ -435,4 +435,10 @@ arithmetic. Its findings:
      - minor
      - The README requires that VDRV does not come up before VDDA.
      - None (signoff/pending, supply_sequencing).
+   * - A5
+     - PD low through a slow supply ramp: no reset reaches the sequencer, and
+       START's latch may power up set.
+     - major
+     - PD high while VDD and VDDA come up, in the pins tables.
+     - None; ``power_up`` starts powered.
 

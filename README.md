@@ -53,12 +53,15 @@ The TIA core is drawn, and every bench that holds it simulates its extraction (c
 | The same at 1.08 V and 85 C, ss / ff (deg) | at least 55 | | 83.1 | 82.9 | tia_loop |
 | TIA with the driver and an idle Pierce core: CLK_REF periods stage 3 latches, rising / falling, against the crystal (ps) | within 20 | 1.4 / 0.8 | 5.0 / 2.2 | -1.5 / -2.4 | tia_step |
 | TIA hold after EN (ns) | 30 to 60 | 40.9 | 53.5 | 33.1 | tia_step |
-| Motional current after 100 driven cycles, driver alone (uA) | at least 155 | 181 | 170 | 188 | driver |
+| Motional current at the end of injection, whole circuit (uA) | at least 80 | not run | not run | not run | top, not run (signoff/pending) |
+| Motional current after 100 driven cycles, driver alone at series resonance (uA) | at least 155 | 181 | 170 | 188 | driver |
 | Pierce small-signal R_neg over Rm | at least 3 | 3.59 | 3.86 | 3.29 | pierce |
-| Pierce steady motional current from the bench's short runs (uA) | 180 to 220 at typ | 169 (unmet) | 169 | 213 | pierce; the settling run gives about 205 uA at typ (doc/pierce.md) |
+| Pierce steady motional current from the bench's short runs (uA) | 180 to 220 at typ | 169 (unmet) | 169 | 213 | pierce; the settling run gives about 205 uA at typ (Injection driver and Pierce core) |
 | START to within 10% of steady state, model, error widened by 3 sigma of period jitter (cycles) | at most 3000 | 116 | 676 | 1,014 | model |
-| The same, noiseless (cycles) | at most 1000 at typ (stretch) | 98 | 106 | 295 | model |
-| Start-up energy, noiseless model (nJ) | at most 100 at typ | 34.3 | 17.5 | 79.6 | model |
+| The same, noiseless, against the pierce bench's short-run steady state (cycles) | at most 1000 at typ (stretch) | 98 | 106 | 295 | model |
+| The same, noiseless, against the settled steady state, 205 uA at typ and 184 uA at slow (cycles) | at most 1000 at typ (stretch) | 387 | 132 | | model by hand, parameters of the clean-clone CI run of 3460f76 (Real-number model, The steady state the model is given) |
+| Start-up energy, noiseless model, against the short-run steady state (nJ) | at most 100 at typ | 34.3 | 17.5 | 79.6 | model |
+| Start-up energy, noiseless model, against the settled steady state (nJ) | at most 100 at typ | 52.0 | | | the same hand run |
 | Model injection error against the transistor line (ppm) | within 500 | 43 | 190 | 316 | model |
 | Power-down current, VDD, VDDA, VDRV and IREF each by magnitude (uA) | at most 2 at fast | | | 1.54 | pd |
 | Current into IREF in power-down through the stopped reference's 10 MOhm (uA) / V(IREF) (V) | | | | 0.12 / 0.10 | pd |
@@ -74,7 +77,7 @@ The delay line's cells do not invert, so a rising and a falling edge take the sa
 
 The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about five hours on one thread on this machine by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 12 ps at every corner. At fast the ring runs 146 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The line's thirty mismatch samples (line mismatch record, before the bias-line gates and the 32-tap stage 3, superseded) decoded in 17 cases and met 2,000 ppm in 6; no sample has run on this line, and they are not in CI, because signoff would run them before the calibration bench.
 
-The real-number model (doc/model.md) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical, and it agrees with the transistor line within 316 ppm. Those start-up figures rest on the pierce bench's steady state, which reads about 18% low; hand runs with the settled figures in its place were made on the line before its stage-3 rework and have not been repeated (doc/model.md; listed in signoff/pending). The Pierce core, driver and mirror figures are in doc/pierce.md, the blocks' benches and doc/crossings.md.
+The real-number model (its record, Real-number model) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical, and it agrees with the transistor line within 316 ppm. The model bench's start-up figures rest on the pierce bench's steady state, which reads about 18% low. Against the settled steady state the injection leaves the crystal outside the 10% window at typical and the core climbs the rest: 387 cycles and 52.0 nJ noiseless in a hand run made before the line's stage-3 rework, not repeated since (Real-number model, The steady state the model is given; listed in signoff/pending). The noiseless rows run the model's own line, within 29 ppm at the three corners; no noiseless run at the transistor line's or the whole circuit's error has been made. The motional current at the end of injection is measured on the driver alone at series resonance and on the model at its own injection error, not on the whole circuit. The whole circuit's injection error has run at the three locked corners only, and the line alone at seven crossings, missing 2,000 ppm at one (line crossings record); ss and ff at 1.08 V and 85 C have run neither way. The Pierce core, driver and mirror figures are in the Pierce core record (Injection driver and Pierce core), the blocks' benches and the crossings record (Block benches at the crossings).
 
 ## Getting started
 
@@ -86,7 +89,7 @@ make test    # Tcl measurement and model tests, ending with 'N passed, N failed'
 make model   # block benches at typical, then the real-number model (CORNER=slow or fast)
 ```
 
-`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make line-crossings` runs the delay line with the sequencer at every crossing of supply and temperature with each process, and at four of them with a tenth more or less IREF (`benches/line-crossings.toml`, line crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make model` runs the model bench at one corner (`CORNER=typ`, `slow` or `fast`): the block benches and the delay line on transistors, then the real-number model in Icarus (doc/model.md). `make xtal-sweep` runs the model over the injection error and the crystal's motional parameters from the parameters of the last typical model run, `make pierce-settle` runs the Pierce core with the crystal until its envelope settles, and `make plots` draws the datasheet's plots with gnuplot. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make corners` repeats the whole-circuit bench at slow and fast, and `make mc` runs the delay line with signoff's fixed mismatch draw, ten samples at every corner; these three use `benches/long-runs.toml`, because their runs take hours. `make sweep-fine` runs the delay line with its input period swept over one fine element in 10 ps steps at typical (`benches/sweeps.toml`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (crossings record). `make line-crossings` runs the delay line with the sequencer at every crossing of supply and temperature with each process, and at four of them with a tenth more or less IREF (`benches/line-crossings.toml`, line crossings record). `make layout` draws the TIA core in Magic (`layout/tia_core.tcl`) and runs its sign-off, DRC, LVS and the loop bench on its extraction (`signoff/tia-core.toml`), and `make layout-png` renders `doc/tia_core.png` from the GDS. `make model` runs the model bench at one corner (`CORNER=typ`, `slow` or `fast`): the block benches and the delay line on transistors, then the real-number model in Icarus (Real-number model). `make xtal-sweep` runs the model over the injection error and the crystal's motional parameters from the parameters of the last typical model run, `make pierce-settle` runs the Pierce core with the crystal until its envelope settles, and `make plots` draws the datasheet's plots with gnuplot. `make logic` runs the sequencer's self-checking bench and reset test, `make flow` takes the sequencer through the kit's OpenROAD flow, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built yet.
 
 ## Pins
 
@@ -97,14 +100,14 @@ make model   # block benches at typical, then the real-number model (CORNER=slow
 | VDRV | supply | drive reference for the injection driver, about 0.76 V |
 | IREF | input | reference current, 10 uA nominal, sunk to VSS by the bias mirror. The reference must be off while PD is high, because a current source cannot be stopped by a switch in the macro's branch; the system's bias block powers down with the macro |
 | START | input | rising edge starts the crystal, at least 50 ns after PD falls |
-| PD | input | power-down, high for at least 0.5 ms between runs |
+| PD | input | power-down, high for at least 0.5 ms between runs. PD must be high while VDD and VDDA come up, because only PD resets the sequencer |
 | XI, XO | analog | crystal pins |
 | CLK_OUT | output | the squared oscillation |
 | READY | output | high once the Pierce core has taken over |
 
 ## TIA core layout
 
-The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic from the kit's devices, and every bench of the macro simulates its extraction (capacitance only). doc/tia.md describes the layout.
+The TIA core is the first block drawn. `layout/tia_core.tcl` draws it in Magic from the kit's devices, and every bench of the macro simulates its extraction (capacitance only). The TIA record describes the layout.
 
 ![tia_core layout](doc/tia_core.png)
 

@@ -1,6 +1,6 @@
 # period-latch datasheet
 
-period-latch starts a 10 MHz crystal without trim, within about 100 cycles at typical on the noiseless model and within 3,000 cycles at every corner with the injection error widened by the period jitter. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
+period-latch starts a 10 MHz crystal without trim, within about 390 cycles at typical on the noiseless model against the Pierce core's settled amplitude, and within 3,000 cycles at every corner with the injection error widened by the period jitter. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
 
 Every figure below names the run that made it and says whether it comes from the schematic, the extracted TIA core (the only block drawn so far) or the real-number model. A figure marked unmet misses the specification's limit, and signoff/pending lists it with its reason.
 
@@ -13,7 +13,7 @@ Every figure below names the run that made it and says whether it comes from the
 | VDRV | supply | drive level of the injection driver, about 0.76 V, applied no earlier than VDDA |
 | IREF | input | reference current, 10 uA nominal, sunk to VSS. The reference must be off while PD is high |
 | START | input | a rising edge starts the crystal, at least 50 ns after PD falls |
-| PD | input | power-down, high for at least 0.5 ms between runs |
+| PD | input | power-down, high for at least 0.5 ms between runs. PD must be high while VDD and VDDA come up, because only PD resets the sequencer |
 | XI, XO | analog | crystal pins |
 | CLK_OUT | output | the squared oscillation, rail to rail on VDDA |
 | READY | output | high once the Pierce core has taken over |
@@ -46,7 +46,7 @@ START to injection enable is 11.8 to 13.0 cycles over the corners (calibration b
 
 ## Power-down
 
-While PD is high every block is off, the sequencer is held in reset, and XI and XO are clamped to VSS and VDD through about 2 kOhm each, so a crystal left ringing by an earlier run decays with about 30 us. The reference current must be off as well, because a current source cannot be stopped by a switch in the macro's branch. PD must stay high for at least 0.5 ms between runs, so that a leftover ringing cannot cancel the next START step.
+While PD is high every block is off, the sequencer is held in reset, and XI and XO are clamped to VSS and VDD through about 2 kOhm each, so a crystal left ringing by an earlier run decays with about 30 us. The reference current must be off as well, because a current source cannot be stopped by a switch in the macro's branch. PD must stay high for at least 0.5 ms between runs, so that a leftover ringing cannot cancel the next START step. PD must be high while VDD and VDDA come up, because only PD resets the sequencer: every sequencer flop, START's latch among them, is cleared by PD alone, and the power control's reset acts while PD is high and, after PD falls, only while the sequencer's rail lags VDD. With PD held low through a slow supply ramp no reset comes, and the sequencer can power up with START's latch set, after which it ignores START.
 
 ## Electrical characteristics
 
@@ -57,8 +57,10 @@ Source: X is a bench that holds the TIA core's extraction (with every other bloc
 | Parameter | Limit | typ | slow | fast | Unit | Source, bench |
 |---|---|---|---|---|---|---|
 | START to amplitude within 10% of steady state, error widened by 3 sigma of period jitter | at most 3000 | 116 | 676 | 1,014 | cycles | M, model |
-| The same, noiseless (stretch: at most 1000 at typ) | | 98 | 106 | 295 | cycles | M, model |
-| Start-up energy, noiseless | at most 100 at typ | 34.3 | 17.5 | 79.6 | nJ | M, model |
+| The same, noiseless, against the pierce bench's short-run steady state | at most 1000 at typ (stretch) | 98 | 106 | 295 | cycles | M, model |
+| The same, noiseless, against the settled steady state (205 uA at typ, 184 uA at slow) | at most 1000 at typ (stretch) | 387 | 132 | | cycles | M, hand runs on the parameters of the clean-clone CI run of 3460f76 (Real-number model, The steady state the model is given) |
+| Start-up energy, noiseless, against the short-run steady state | at most 100 at typ | 34.3 | 17.5 | 79.6 | nJ | M, model |
+| Start-up energy, noiseless, against the settled steady state | at most 100 at typ | 52.0 | | | nJ | M, the same hand run |
 | Model injection error against the transistor line | at most 500 | 43 | 190 | 316 | ppm | M and S, model |
 | Injection error over the first injection cycles, whole circuit | within 2000 | +925 | -778 | -1,256 | ppm | X, calibration |
 | Injection error, delay line alone | within 2000 | +23 | -161 | -317 | ppm | S, line in the model bench |
@@ -76,7 +78,8 @@ Source: X is a bench that holds the TIA core's extraction (with every other bloc
 | Stage 1 span | at least 115 | 160.0 | 190.4 | 139.5 | ns | S, chain |
 | Stage 2 / stage 3 span, in elements of the stage before | at least 2.3 | 2.86 / 3.32 | 3.47 / 3.52 | 2.70 / 2.83 | | S, chain |
 | Stage-3 margin over the residue window, whole circuit (project row) | at least 2 | 8.2 | 7.7 | 9.6 | codes | X, calibration |
-| Motional current after 100 driven cycles, driver alone | at least 155 | 181 | 170 | 188 | uA | S, driver |
+| Motional current at the end of injection, whole circuit | at least 80 | not run | not run | not run | uA | X, top (not run, signoff/pending) |
+| Motional current after 100 driven cycles, driver alone at series resonance | at least 155 | 181 | 170 | 188 | uA | S, driver |
 | Pierce small-signal R_neg over Rm | at least 3 | 3.59 | 3.86 | 3.29 | | X, pierce |
 | Pierce steady motional current, from the bench's short runs | 180 to 220 at typ | 169 (unmet) | 169 | 213 | uA | X, pierce |
 | Pierce steady motional current, settled | | about 205 | | | uA | X, pierce_settle run pa-settle-typ-1p2 (Pierce core record) |
@@ -87,11 +90,15 @@ Source: X is a bench that holds the TIA core's extraction (with every other bloc
 | PD falling to the sequencer's release | at most 45 | 26.6 | 40.7 | 19.1 | ns | S, power_up |
 | Mirror start from EN, to 1% of final current | at most 500 | 138 | 306 | 125 | ns | S, mirror |
 
-The model's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, against 205 uA settled at typical and 184 uA at slow. Hand runs of the model with the settled figures in their place (doc/model.md) gave 1,365 cycles at typical and 3,364 cycles at slow, but they used the line's injection error before its stage-3 rework (-8,771 ppm at slow, now -161 ppm) and have not been repeated.
+The model bench's start-up figures are measured against the steady state that the pierce bench's short runs read, 169 uA at typical and slow, against 205 uA settled at typical and 184 uA at slow. Hand runs of the model with the settled figures in their place (Real-number model, The steady state the model is given) gave the settled rows above, and 1,365 cycles at typical and 3,364 cycles at slow with the injection error widened; they used the parameters of the clean-clone CI run of 3460f76, before the line's stage-3 rework (-8,771 ppm at slow on the transistor line, now -161 ppm), and have not been repeated.
+
+The noiseless rows run the model's own line, which injects at -20 / +29 / -0.4 ppm at typ / slow / fast. The transistor line alone gives +23 / -161 / -317 ppm and the whole circuit +925 / -778 / -1,256 ppm over its first injection cycles. No noiseless run of the model at those errors has been made; the widened row starts from the transistor line's error. The motional current at the end of injection has been measured on the driver alone, driven at series resonance, and on the model at its own injection error (178 / 163 / 187 uA, Real-number model); the whole circuit has not run to the end of injection.
+
+The whole circuit's injection error has run at the three locked corners only. The line alone has run at seven crossings of supply, temperature and IREF and misses 2,000 ppm at one of them (line crossings record); ss and ff at 1.08 V and 85 C have run neither as the line nor as the whole circuit.
 
 ## Start-up energy
 
-The model integrates each block's supply current over its phase, and the driver's current from VDRV, from START until the amplitude is within 10% of its steady state (model bench, noiseless, same run).
+The model integrates each block's supply current over its phase, and the driver's current from VDRV, from START until the amplitude is within 10% of its steady state (model bench, noiseless, same run, against the pierce bench's short-run steady state).
 
 | Block | typ | slow | fast | Unit |
 |---|---|---|---|---|
@@ -104,9 +111,9 @@ The model integrates each block's supply current over its phase, and the driver'
 | Total | 34.3 | 17.5 | 79.6 | nJ |
 | START to within 10% of steady state | 98 | 106 | 295 | cycles |
 
-At typical the injection alone brings the crystal within 10% of the Pierce core's steady state (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up. At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 182 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
+Against the short runs' 169 uA, the injection alone brings the crystal within 10% of the steady state at typical (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up in this table. Against the settled 205 uA it does not: the injection leaves 178 uA, outside the 10% window, the core climbs the rest, and the hand run with the settled figures took 387 cycles and 52.0 nJ at typical (Real-number model, The steady state the model is given). At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 182 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
 
-The TIA takes most of the energy, because it draws its full current from START until READY, through the latch, the ring and the 100 injection cycles. That was chosen so that the load on VDD would not change between the latch and the ring. Since the TIA moved to its own supply pair (VDDA, VSSA), its current no longer passes through the line's rails. Turning it off once the ring has closed (about cycle 13) and on again for CLK_OUT at READY would leave about 3.6 of its 26.9 nJ at typical, and the start-up about 11 nJ in all; that estimate is from the model's figures, and the change has not been simulated. A complementary Pierce core would reach the same gm on about half the current, but the Pierce core's share is nil at typical and 2% at fast, because the injection leaves the crystal close to its steady state.
+The TIA takes most of the energy, because it draws its full current from START until READY, through the latch, the ring and the 100 injection cycles. That was chosen so that the load on VDD would not change between the latch and the ring. Since the TIA moved to its own supply pair (VDDA, VSSA), its current no longer passes through the line's rails. Turning it off once the ring has closed (about cycle 13) and on again for CLK_OUT at READY would leave about 3.6 of its 26.9 nJ at typical, and the start-up about 11 nJ in all; that estimate is from the model's figures, and the change has not been simulated. A complementary Pierce core would reach the same gm on about half the current, but in this table the Pierce core's share is nil at typical and 2% at fast, because the injection leaves the crystal close to the short runs' steady state.
 
 ## Plots
 

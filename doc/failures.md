@@ -1,6 +1,6 @@
 # Design failures and their fixes
 
-Each note gives what failed, why, and what we changed. The TIA's own notes are in doc/tia.md and the Pierce core's in doc/pierce.md.
+Each note gives what failed, why, and what we changed. The TIA's own notes are in the TIA record and the Pierce core's in the Pierce core record (Injection driver and Pierce core).
 
 ## Delay elements
 

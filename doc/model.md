@@ -17,7 +17,7 @@ The crystal is its motional branch (Lm, Cm, Rm) with C0 and the capacitance of e
 | Pierce core | the envelope moves with (R_neg - Rm) / (2 Lm), with R_neg read from tables at 0.3, 0.6, 1.0 and 1.5 of the steady amplitude at run and at start bias, the start bias cut when a filtered detector passes trip_frac of the steady amplitude, and the XI bias point settling with tau_bias | pierce |
 | Energy | each block's supply current over its phase, and the driver's energy from its integrated current | tia_noise (idd_ma), line (idd_line_ua), pierce (i_run_ua, i_start_ua) |
 
-The CLK_OUT buffer and the idle mirror after READY are not measured by any bench yet, so the model keeps its own estimates for them (0.3 mA and 20 uA). The steady amplitude is the pierce bench's im_ss_ua, which its short runs read about 18% low near the target (169 uA at typical, where the long settling run settles at about 205 uA, doc/pierce.md). The model's window of 10% around the steady state therefore sits around the short runs' reading, and the R_neg tables are shifted, with the bias path's time constant, so that they cross Rm there.
+The CLK_OUT buffer and the idle mirror after READY are not measured by any bench yet, so the model keeps its own estimates for them (0.3 mA and 20 uA). The steady amplitude is the pierce bench's im_ss_ua, which its short runs read about 18% low near the target (169 uA at typical, where the long settling run settles at about 205 uA, Pierce core record). The model's window of 10% around the steady state therefore sits around the short runs' reading, and the R_neg tables are shifted, with the bias path's time constant, so that they cross Rm there.
 
 The fixed delays need a word. The codes the line decides depend on the launch path ahead of stage 1 and on the replicated hand-offs, which no block bench times. The model bench therefore takes them from the transistor line run at the same corner: the fixed delays are set so that one series-resonance period lands in the middle of the element each transistor code names, and are kept for every later run, so a sweep of the crystal moves the codes as it would on the circuit. The model then decides the same stage-1 and stage-2 codes and the same mean stage-3 code. What it cannot know is where inside the last fine element the period fell, so its own injection error is the error of an ideal line with the transistor element delays.
 
@@ -46,7 +46,7 @@ From the model benches of the clean-clone CI run of commit fc2f913 (2026-12-23),
 | Codes of stages 1 / 2 / 3 (rising, falling) | 9 / 14 / 13, 14 | 7 / 10 / 10, 12 | 11 / 14 / 12, 18 |
 | START to injection enable (cycles) | 12.72 | 12.85 | 12.66 |
 | Ringing after the step (uA) | 1.11 | 1.00 | 1.24 |
-| Motional current at the end of injection (uA) | 178 | 163 | 187 |
+| Motional current at the end of injection, at the model's own injection error (uA) | 178 | 163 | 187 |
 | Steady state, from the pierce bench (uA) | 169 | 169 | 213 |
 | Model injection error (ppm) | -20 | +29 | -0.4 |
 | Transistor line's injection error (ppm) | +23 | -161 | -317 |
