@@ -71,7 +71,7 @@ plainly that none does yet.
        with the injection error forced to the transistor line's error plus
        and minus three sigma of the latched period, and R_neg at run and at
        start bias from the pierce bench at 0.3 to 1.5 of steady state
-       (model record).
+       (Real-number model).
    * - R6
      - Gain stage not held, so the START step saturates it and a decaying
        baseline shifts the latched period.

@@ -77,7 +77,7 @@ The delay line's cells do not invert, so a rising and a falling edge take the sa
 
 The whole-circuit bench `top` (START to the end of injection) has not been run on this design: its cost is about five hours on one thread on this machine by the calibration bench's rate (see below), so it stays in `make tt` and `make corners`, and CI runs the `calibration` bench, the same circuit into the first injection cycles. The TIA, the injection driver and the Pierce core sit on a supply pair of their own (VDDA, VSSA). On the shared pair the line's current bursts moved the on-chip rails, and through the crystal's C0 that moved CLK_REF's edges, so stage 3 latched rising periods 35 to 84 ps short (failure notes, Crystal pins and rails); they are now within 12 ps at every corner. At fast the ring runs 146 ps longer than the loop delay that stage 3 latched. That has two known causes. The line carries twice as many edges while it is latched as while it rings, and its cells run faster the more edges are in flight. The ring's closure is also slower than its replica in the launch path (failure notes, Delay line and sequencer). The line's thirty mismatch samples (line mismatch record, before the bias-line gates and the 32-tap stage 3, superseded) decoded in 17 cases and met 2,000 ppm in 6; no sample has run on this line, and they are not in CI, because signoff would run them before the calibration bench.
 
-The real-number model (its record, Real-number model) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical, and it agrees with the transistor line within 316 ppm. The model bench's start-up figures rest on the pierce bench's steady state, which reads about 18% low. Against the settled steady state the injection leaves the crystal outside the 10% window at typical and the core climbs the rest: 387 cycles and 52.0 nJ noiseless in a hand run made before the line's stage-3 rework, not repeated since (Real-number model, The steady state the model is given; listed in signoff/pending). The noiseless rows run the model's own line, within 29 ppm at the three corners; no noiseless run at the transistor line's or the whole circuit's error has been made. The motional current at the end of injection is measured on the driver alone at series resonance and on the model at its own injection error, not on the whole circuit. The whole circuit's injection error has run at the three locked corners only, and the line alone at seven crossings, missing 2,000 ppm at one (line crossings record); ss and ff at 1.08 V and 85 C have run neither way. The Pierce core, driver and mirror figures are in the Pierce core record (Injection driver and Pierce core), the blocks' benches and the crossings record (Block benches at the crossings).
+The real-number model (its record, Real-number model) takes its parameters from the block benches at the same corner and meets the start-up rows at every corner and the energy row at typical, and it agrees with the transistor line within 316 ppm. The model bench's start-up figures rest on the pierce bench's steady state, which reads about 18% low, and on the model's own line. The datasheet's notes under its characteristics say which steady state and which injection error each start-up and motional-current figure rests on, and where the whole circuit's injection error has not run. The Pierce core, driver and mirror figures are in the Pierce core record (Injection driver and Pierce core), the blocks' benches and the crossings record (Block benches at the crossings).
 
 ## Getting started
 

@@ -111,7 +111,7 @@ The model integrates each block's supply current over its phase, and the driver'
 | Total | 34.3 | 17.5 | 79.6 | nJ |
 | START to within 10% of steady state | 98 | 106 | 295 | cycles |
 
-Against the short runs' 169 uA, the injection alone brings the crystal within 10% of the steady state at typical (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up in this table. Against the settled 205 uA it does not: the injection leaves 178 uA, outside the 10% window, the core climbs the rest, and the hand run with the settled figures took 387 cycles and 52.0 nJ at typical (Real-number model, The steady state the model is given). At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 182 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
+Against the short runs' 169 uA, the injection alone brings the crystal within 10% of the steady state at typical (98 cycles), before the core is enabled, so the core and CLK_OUT draw nothing inside the start-up in this table. Against the settled 205 uA it does not: the injection leaves 178 uA, outside the 10% window, and the core climbs the rest (the settled rows of the characteristics). At fast the injection leaves 187 uA against a steady state of 213 uA, and the core needs another 182 cycles past READY. The TIA's and the line's currents come from the benches at the same corner (tia_noise and the line); the CLK_OUT buffer and the idle bias are the model's defaults, because no bench measures them yet.
 
 The TIA takes most of the energy, because it draws its full current from START until READY, through the latch, the ring and the 100 injection cycles. That was chosen so that the load on VDD would not change between the latch and the ring. Since the TIA moved to its own supply pair (VDDA, VSSA), its current no longer passes through the line's rails. Turning it off once the ring has closed (about cycle 13) and on again for CLK_OUT at READY would leave about 3.6 of its 26.9 nJ at typical, and the start-up about 11 nJ in all; that estimate is from the model's figures, and the change has not been simulated. A complementary Pierce core would reach the same gm on about half the current, but in this table the Pierce core's share is nil at typical and 2% at fast, because the injection leaves the crystal close to the short runs' steady state.
 
