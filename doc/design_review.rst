@@ -4,7 +4,7 @@ Design review
 Two readings of the plan before design work, each with only the specification,
 the locked limits and the plan in hand, gave the cases R1 to R13 and S1 to S6.
 A reading of the first cut and of the revised plan gave F1 to F9 and G1 to G5.
-The whole-circuit runs of the reworked design gave H1 and H2.
+The whole-circuit runs of the reworked design gave H1 to H3.
 A third reading, of the reworked line, the blocks around it, the measurements
 and the plan revised again, gave L1 to L5, B1 to B5, V1 to V3, P1 to P5 and
 M1. The table holds those that this design acts on so far (B2 to B5, V1 to V3
@@ -303,6 +303,13 @@ plainly that none does yet.
      - Non-inverting cells, 32 fine taps, stage-2 tap buffers.
      - ``make line-crossings``; ``line_stage3_margin`` and
        ``calibration_stage3_margin``, at least 2 codes.
+   * - H3
+     - At ss, 1.32 V, 85 C the whole circuit decodes, but its ring runs longer
+       than the crystal's period and injects outside 2,000 ppm.
+     - critical
+     - None yet.
+     - None in the project's benches (signoff/pending,
+       crossing_injection_error).
    * - B2
      - In power-down the mirror's input branch still passes IREF to VSS (10 uA
        at the bench, 11 uA at fast), and pd counted only VDD and VDRV.

@@ -1,6 +1,6 @@
 # period-latch datasheet
 
-period-latch starts a 10 MHz crystal without trim, within about 390 cycles at typical on the noiseless model against the Pierce core's settled amplitude, and within 3,000 cycles at every corner with the injection error widened by the period jitter. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
+period-latch starts a 10 MHz crystal without trim, within about 390 cycles at typical on the noiseless model against the Pierce core's settled amplitude, and within 3,000 cycles at typical, slow and fast with the injection error widened by the period jitter. At START a voltage step rings the crystal, and a transimpedance amplifier squares the ringing into a clock. A three-stage current-starved delay line latches one period of that clock, closes into a ring, and drives the crystal in antiphase at the latched period for 100 cycles. An amplitude-regulated Pierce core then takes over, and CLK_OUT carries the squared oscillation. The macro is built on IHP SG13G2 with sg13_lv devices only.
 
 Every figure below names the run that made it and says whether it comes from the schematic, the extracted TIA core (the only block drawn so far) or the real-number model. A figure marked unmet misses the specification's limit, and signoff/pending lists it with its reason.
 
@@ -94,7 +94,7 @@ The model bench's start-up figures are measured against the steady state that th
 
 The noiseless rows run the model's own line, which injects at -20 / +29 / -0.4 ppm at typ / slow / fast. The transistor line alone gives +23 / -161 / -317 ppm and the whole circuit +925 / -778 / -1,256 ppm over its first injection cycles. No noiseless run of the model at those errors has been made; the widened row starts from the transistor line's error. The motional current at the end of injection has been measured on the driver alone, driven at series resonance, and on the model at its own injection error (178 / 163 / 187 uA, Real-number model); the whole circuit has not run to the end of injection.
 
-The whole circuit's injection error has run at the three locked corners only. The line alone has run at seven crossings of supply, temperature and IREF and misses 2,000 ppm at one of them (line crossings record); ss and ff at 1.08 V and 85 C have run neither as the line nor as the whole circuit.
+The project's benches have run the whole circuit's injection error at the three locked corners only. The whole circuit fails the specification's 2,000 ppm at ss, 1.32 V, 85 C: it decodes there, but its ring runs longer than the crystal's period. The line alone has run at seven crossings of supply, temperature and IREF and misses 2,000 ppm at one of them (line crossings record). The project's benches have run ss and ff at 1.08 V and 85 C neither as the line nor as the whole circuit.
 
 ## Start-up energy
 

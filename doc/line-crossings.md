@@ -10,7 +10,7 @@ The bench is `line` (delay line, mirror, power switches and the sequencer in d_c
 | line_enable | START to injection enable (crystal cycles) | at most 16 |
 | line_stage3_margin | distance of both stage-3 samples' windows from the rejected codes (fine elements) | at least 2 |
 
-The stage-3 margin takes the tap crossing times around each sample clock (benches/stage_windows.inc). Each stage-3 sample can land anywhere in a window one stage-2 element wide, placed by where the stage-2 sample fell inside its element, and the margin is the least distance from either window to code 0 or code 31, which the sequencer rejects. The line's injection error is printed as well. The specification holds it to 2,000 ppm at the locked corners, where the model bench runs the same bench.
+The stage-3 margin takes the tap crossing times around each sample clock (benches/stage_windows.inc). Each stage-3 sample can land anywhere in a window one stage-2 element wide, placed by where the stage-2 sample fell inside its element, and the margin is the least distance from either window to code 0 or code 31, which the sequencer rejects. The line's injection error is printed as well. The specification holds it to 2,000 ppm at every corner, crossings included; the model bench runs the same bench at the locked corners.
 
 ## Results
 
