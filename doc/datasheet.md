@@ -94,7 +94,7 @@ The model bench's start-up figures are measured against the steady state that th
 
 The noiseless rows run the model's own line, which injects at -20 / +29 / -0.4 ppm at typ / slow / fast. The transistor line alone gives +23 / -161 / -317 ppm and the whole circuit +925 / -778 / -1,256 ppm over its first injection cycles. No noiseless run of the model at those errors has been made; the widened row starts from the transistor line's error. The motional current at the end of injection has been measured on the driver alone, driven at series resonance, and on the model at its own injection error (178 / 163 / 187 uA, Real-number model); the whole circuit has not run to the end of injection.
 
-The project's benches have run the whole circuit's injection error at the three locked corners only. The whole circuit fails the specification's 2,000 ppm at ss, 1.32 V, 85 C: it decodes there, but its ring runs longer than the crystal's period. The line alone has run at seven crossings of supply, temperature and IREF and misses 2,000 ppm at one of them (line crossings record). The project's benches have run ss and ff at 1.08 V and 85 C neither as the line nor as the whole circuit.
+The project's benches have run the whole circuit's injection error at the three locked corners only, and ss and ff at 1.08 V and 85 C neither as the line nor as the whole circuit. The whole circuit fails the specification's 2,000 ppm at ss, 1.32 V, 85 C: it decodes there, but its ring runs longer than the crystal's period. The line alone has run at seven crossings of supply, temperature and IREF and misses 2,000 ppm at one of them (line crossings record).
 
 ## Start-up energy
 
